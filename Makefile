@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, simulation and test targets of llanotune
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists gmid sim test pytest signoff pending clean
+
+all: cosim
+
+include Makefile.logic
+
+# ============================================================================
+# Generated netlists
+# ============================================================================
+netlists:
+	$(PYTHON) tools/gen_bias_dac.py cells/bias_dac.spice
+	$(PYTHON) tools/gen_biquad.py cells/biquad.spice
+
+# ============================================================================
+# Sizing tables
+# ============================================================================
+gmid:
+	$(PYTHON) tools/gmid.py --corner tt --temp 27
+	$(PYTHON) tools/gmid.py --corner ss --temp -40
+	$(PYTHON) tools/gmid.py --corner ff --temp 85
+
+# ============================================================================
+# Whole circuit at the typical corner
+# ============================================================================
+sim: cosim
+	signoff sim signoff/llanotune.toml loop --corner tt
+
+# ============================================================================
+# Tests
+# ============================================================================
+# pending is printed whatever the verdict, and the verdict is kept
+test: cosim pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+* noise testbench
+* ----------------------------------------------------------------------------
+* noise.sp    input-referred noise after calibration
+* ----------------------------------------------------------------------------
+.option num_threads=1
+.param dv_cal=29.8m load_noisy=0
+.include benches/include/testbench.inc
+* search logic, built by make cosim; signoff puts the project root in $ROOT
+.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
+* the lp current is read through a 1 V/A sense, and its termination is
+* noiseless, so the reading is the short-circuit current noise of the filter
+hsense_lp lp_noise 0 vsense_lp 1
+
+.control
+set tran_stop = 4.5u
+save v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.include benches/include/calibrate.inc
+alterparam code_set = $code_found
+alterparam bypass_set = 1
+reset
+noise v(lp_noise) iin_src dec 20 1k 20meg 1
+setplot noise2
+print all > noise_sources.txt
+let input_rms = inoise_total
+let dr = 20 * log10(3.5355e-6 / input_rms)
+let input_na = input_rms * 1e9
+echo "input_noise_na = $&input_na"
+echo "dr_db = $&dr"
+.endc
+.end

@@ -1,0 +1,20 @@
+* thd testbench
+* ----------------------------------------------------------------------------
+* thd.sp    low-pass THD after calibration
+* ----------------------------------------------------------------------------
+.option num_threads=1
+.param dv_cal=29.8m load_noisy=1
+.include benches/include/testbench.inc
+* search logic, built by make cosim; signoff puts the project root in $ROOT
+.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
+* tone starts once the search is over; its dc value is zero
+iin_tone vcm iin dc 0 sin(0 5u 1meg 4.6u 0 0)
+
+.control
+set tran_stop = 10.6u
+save v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense_lp)
+.include benches/include/calibrate.inc
+linearize i(vsense_lp)
+wrdata thd.dat i(vsense_lp)
+.endc
+.end

@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------------
+# test_acfit.py    f0 and Q fit against analytical biquads
+# ----------------------------------------------------------------------------
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasError, acfit
+
+INPUT_POLE = 30e6
+
+
+# ============================================================================
+# Synthetic biquad
+# ============================================================================
+
+def sweep(start=1e6, stop=100e6, per_decade=50):
+    decades = math.log10(stop / start)
+    return np.logspace(math.log10(start), math.log10(stop), int(round(decades * per_decade)) + 1)
+
+
+def biquad(frequency, f0, q, delay=0.0, input_pole=INPUT_POLE):
+    """Output currents for a unit input, with C = 1 and gm = w0.
+
+    The delay is placed in OTA1 (v1 to v2) and OTA3 (v2 back to v1 and its
+    lp copy). OTA2, the damping and bp copy, has none:
+        s v1 = Iin - k w0 v1 - w0 exp(-s delay) v2
+        s v2 = w0 exp(-s delay) v1
+        lp = w0 exp(-s delay) v2,  bp = k w0 v1,  hp = Iin - bp - lp
+    """
+    s = 2j * np.pi * frequency
+    w0 = 2.0 * np.pi * f0
+    k = 1.0 / q
+    loop = np.exp(-2.0 * s * delay)
+    denominator = s**2 + k * w0 * s + w0**2 * loop
+    common = 1.0 / (1.0 + s / (2.0 * np.pi * input_pole))
+    lp = common * w0**2 * loop / denominator
+    bp = common * k * w0 * s / denominator
+    hp = common - bp - lp
+    return {"lp": lp, "bp": bp, "hp": hp, "bs": common - bp, "ap": common - 2.0 * bp}
+
+
+def vectors(outputs):
+    return [outputs[name] for name in acfit.OUTPUTS]
+
+
+def dominant_root(f0, q, delay):
+    """Newton on s^2 + k w0 s + w0^2 exp(-2 s delay) = 0 from near the delay-free root.
+
+    The start is kept off the real axis, because at Q = 0.5 the delay-free
+    root is a real double root and Newton would then stay real.
+    """
+    w0 = 2.0 * math.pi * f0
+    k = 1.0 / q
+    s = w0 * complex(-k / 2.0, max(math.sqrt(max(1.0 - k * k / 4.0, 0.0)), 0.3))
+    for _ in range(50):
+        value = s * s + k * w0 * s + w0**2 * cmath.exp(-2.0 * s * delay)
+        slope = 2.0 * s + k * w0 - 2.0 * delay * w0**2 * cmath.exp(-2.0 * s * delay)
+        s -= value / slope
+    return abs(s) / (2.0 * math.pi), abs(s) / (-2.0 * s.real)
+
+
+# ============================================================================
+# Ideal biquad
+# ============================================================================
+
+@pytest.mark.parametrize("q", [1.0, 2.0, 0.5])
+def test_ideal_biquad(write_ac, q):
+    frequency = sweep()
+    figures = acfit.measure_file(write_ac(frequency, vectors(biquad(frequency, 10e6, q))))
+    assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.005)
+    assert figures["q_bp"] == pytest.approx(q, rel=0.005)
+    assert figures["f0_ratio_mhz"] == pytest.approx(10.0, rel=0.005)
+    assert figures["q_ratio"] == pytest.approx(q, rel=0.005)
+    assert figures["ap_phase_deg"] == pytest.approx(-180.0, abs=0.5)
+
+
+def test_twenty_mhz_reads_twenty(write_ac):
+    frequency = sweep(2e6, 200e6)
+    figures = acfit.measure_file(write_ac(frequency, vectors(biquad(frequency, 20e6, 1.0))))
+    assert figures["f0_mhz"] == pytest.approx(20.0, rel=0.005)
+    assert figures["f0_ratio_mhz"] == pytest.approx(20.0, rel=0.005)
+
+
+def test_3db_q_without_input_pole():
+    frequency = sweep(per_decade=200)
+    outputs = biquad(frequency, 10e6, 2.0, input_pole=1e15)
+    assert acfit.measure(frequency, outputs)["q_3db"] == pytest.approx(2.0, rel=0.005)
+
+
+def test_ngspice_case(cases):
+    figures = acfit.measure_file(cases / "biquad_ideal_ac.txt")
+    assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.005)
+    assert figures["q_bp"] == pytest.approx(1.0, rel=0.005)
+    assert figures["ap_phase_deg"] == pytest.approx(-180.0, abs=0.5)
+
+
+# ============================================================================
+# Integrator delay
+# ============================================================================
+
+@pytest.mark.parametrize("q", [1.0, 2.0, 0.5])
+def test_delay_raises_q(q):
+    frequency = sweep()
+    figures = acfit.measure(frequency, biquad(frequency, 10e6, q, delay=1e-9))
+    f0_true, q_true = dominant_root(10e6, q, 1e-9)
+    assert figures["q_bp"] == pytest.approx(q_true, rel=0.03)
+    assert figures["f0_mhz"] == pytest.approx(f0_true / 1e6, rel=0.01)
+    assert abs(figures["q_bp"] / figures["q_ratio"] - 1.0) > 0.05
+
+
+def test_reference_root_at_unit_q():
+    f0_true, q_true = dominant_root(10e6, 1.0, 1e-9)
+    assert q_true == pytest.approx(1.148, abs=0.002)
+    assert f0_true == pytest.approx(9.96e6, rel=0.001)
+
+
+# ============================================================================
+# Wrong signs
+# ============================================================================
+
+def test_flipped_bandpass_rejected():
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    outputs["bp"] = -outputs["bp"]
+    with pytest.raises(MeasError):
+        acfit.measure(frequency, outputs)
+
+
+def test_flipped_allpass_not_180():
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    outputs["ap"] = -outputs["ap"]
+    phase = acfit.measure(frequency, outputs)["ap_phase_deg"]
+    assert -360.0 < phase <= 0.0
+    assert abs(phase + 180.0) > 90.0
+
+
+# ============================================================================
+# Unusable sweeps
+# ============================================================================
+
+def test_no_crossing():
+    frequency = sweep(1e6, 5e6)
+    with pytest.raises(MeasError, match="crossing"):
+        acfit.measure(frequency, biquad(frequency, 10e6, 1.0))
+
+
+def test_too_few_points_in_band():
+    frequency = sweep(per_decade=3)
+    with pytest.raises(MeasError, match="points"):
+        acfit.measure(frequency, biquad(frequency, 10e6, 1.0))
+
+
+# ============================================================================
+# File errors
+# ============================================================================
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasError, match="no such file"):
+        acfit.measure_file(tmp_path / "absent.txt")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(MeasError, match="no data"):
+        acfit.measure_file(path)
+
+
+def test_garbled_line(write_ac):
+    frequency = sweep()
+    path = write_ac(frequency, vectors(biquad(frequency, 10e6, 1.0)))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasError, match="not a number"):
+        acfit.measure_file(path)
+
+
+def test_wrong_column_count(write_ac):
+    frequency = sweep()
+    path = write_ac(frequency, vectors(biquad(frequency, 10e6, 1.0))[:4])
+    with pytest.raises(MeasError, match="columns"):
+        acfit.measure_file(path)
+
+
+def test_truncated_file(write_ac):
+    frequency = sweep()
+    path = write_ac(frequency, vectors(biquad(frequency, 10e6, 1.0)))
+    text = path.read_text()
+    path.write_text(text[: len(text) - 100])
+    with pytest.raises(MeasError, match="columns"):
+        acfit.measure_file(path)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def test_command_line(write_ac, capsys):
+    frequency = sweep()
+    path = write_ac(frequency, vectors(biquad(frequency, 10e6, 1.0)))
+    assert acfit.main([str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [
+        "f0_mhz", "q_bp", "f0_ratio_mhz", "q_ratio", "q_3db", "ap_phase_deg"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(10.0, rel=0.005)
+
+
+def test_command_line_failure(tmp_path, capsys):
+    assert acfit.main([str(tmp_path / "absent.txt")]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "error" in captured.err

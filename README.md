@@ -1,0 +1,78 @@
+# llanotune
+
+Llanotune is a self-calibrating current-mode universal biquad for the analog baseband of a low-IF receiver, on SKY130 (sky130_fd_pr devices). One input current gives low-pass, band-pass, high-pass, notch and all-pass output currents. The pole frequency is 10 MHz and is set at every reset release by an on-chip calibration: a replica integrator built from the same OTA cell measures gm/C against the clock and two reference levels, a StrongARM comparator judges it, and a successive-approximation search sets a 6-bit code that scales the bias of all five OTAs together.
+
+```
+ iin ─► OTA_in ──(+Iin copies)──► v1 ──► OTA1 ──► v2          C1 + Rz on v1, C2 + Rz on v2
+          │  (follower)            ▲ ▲              │
+          │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1, lp copy)
+          │                        └──── OTA2 ◄── v1   (damping k·gm = gm/Q, bp copy)
+          └─► copies summed at pins: lp bp hp bs ap
+
+ ibias (PTAT) ─► bias_dac (6 bit + half-LSB leg) ─► tails of OTA_in, OTA1, OTA2, OTA3, OTA_r
+
+ vcalp/vcaln ─► swap ─► OTA_r ─► copy+ ─┐ swap ┌─► Cr  (from vrst, rises 0.6 V) ─┐ sample
+                                 copy− ─┘      └─► Cr2 (from vthr, falls 0.6 V) ─┴► StrongARM ─► cal_ctrl ─► code
+```
+
+## 1 Results
+
+The following table gives the figures of the typical corner from the CI run of `signoff run signoff/llanotune.toml` (.ci/run on a clean clone, 24 December 2026, 34 minutes on 8 cores). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads); no part is drawn or extracted yet, and the model does not exist yet. The same run gave f0 from 8.70 to 10.67 MHz over the five corners with six mismatch samples each, with the calibration converging without railing in all 35 runs (codes 16 to 46), against an uncalibrated f0 of 8.37 to 13.63 MHz at code 32. The rows that miss at other corners and the parts not built yet are listed in signoff/pending, which CI prints.
+
+| Figure | Limit | Value (tt) | Bench |
+|---|---|---|---|
+| f0 after calibration | 9.6 to 10.4 MHz | 9.87 MHz | loop |
+| band-pass Q at the setting of 1 (fitted) | 0.9 to 1.1 | 1.07 | loop |
+| code reached | | 27 | loop |
+| calibration time | at most 4 us | 3.29 us | loop |
+| f0 at code 32 before calibration | reported | 10.68 MHz | loop |
+| all-pass phase at f0 (stretch) | -190 to -170 deg | -193.8 deg (missed) | loop |
+| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.92% (2.45% at ff_cold, missed) | thd |
+| dynamic range, 1 kHz to 20 MHz | at least 44 dB | 36.5 dB (missed) | noise |
+| supply power after calibration | at most 1.6 mW | 0.34 mW | power |
+| smallest local-loop phase margin | at least 60 deg | 78 deg (63 deg at ff_hot) | stability |
+| comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | comp, 30 samples |
+| gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.42, 1.38 | span |
+
+## 2 Ports
+
+The top level (cells/llanotune.spice) has the following ports. References, the clock and the master bias come from the testbench, each through a source impedance.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | single supply for analog and logic |
+| iin | input | current at vcm | signal input, follower node (0.35 pF on chip) |
+| lp, bp, hp, bs, ap | output | current into vcm | filter outputs, each loaded by the next stage |
+| vcm | input | 1.0 V | signal common mode and OTA reference |
+| vrst, vthr | input | 0.7 V, 1.3 V | replica start levels, 0.6 V apart |
+| vcalp, vcaln | input | vcm ± 14.9 mV | calibration input, dV = 29.8 mV |
+| ibias | input | 10 uA at 27 °C | master bias current, proportional to absolute temperature (PTAT) |
+| clk | input | 50 MHz | calibration clock |
+| rst_n | input | logic | active low; the search starts at its release |
+| q_sel1, q_sel0 | input | logic | Q of 0.5, 0.71, 1 or 2 (codes 0 to 3) |
+| cal_bypass, code_in5..0 | input | logic | hold code_in in place of the search result |
+| cal_done, code5..0 | output | logic | calibration finished, code in use |
+
+The master bias must be PTAT, because the pairs run in moderate to weak inversion, where gm is close to I/(n·UT). A constant ibias would spread gm over temperature beyond the range of the DAC.
+
+## 3 Use
+
+Two commands do all the set-up and running on a machine with the tools below:
+
+- `make sim` builds the search logic and runs the whole circuit at the typical corner. It prints f0, Q, the code and the calibration time.
+- `make test` is the test command that CI runs. It builds from source, runs the project's pytest tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification over corners and mismatch. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A kit under PDK_ROOT. .ci/run installs the Debian and PyPI packages.
+
+## 4 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit per block; bias_dac.spice and biquad.spice are typed out by tools/gen_bias_dac.py and tools/gen_biquad.py |
+| rtl/ | cal_ctrl (search sequencer and SAR register) and its co-simulation wrapper |
+| benches/ | plain ngspice decks, one per row group, and the logic bench |
+| meas/ | measurement code: fitted f0 and Q, FFT THD |
+| tools/ | gm/ID sweep and netlist generators |
+| signoff/ | configuration, the copy of the locked limits, pending list |
+| doc/ | design review table and design notes |
+| tests/ | pytest tests, logic testbenches, planted faults |
