@@ -17,7 +17,7 @@ Llanotune is a self-calibrating current-mode universal biquad for the analog bas
 
 ## 1 Results
 
-The following table gives the figures of the typical corner from the CI run of `signoff run signoff/llanotune.toml` (.ci/run on a clean clone, 24 December 2026, 34 minutes on 8 cores). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads); no part is drawn or extracted yet, and the model does not exist yet. The same run gave f0 from 8.70 to 10.67 MHz over the five corners with six mismatch samples each, with the calibration converging without railing in all 35 runs (codes 16 to 46), against an uncalibrated f0 of 8.37 to 13.63 MHz at code 32. The rows that miss at other corners and the parts not built yet are listed in signoff/pending, which CI prints.
+The following table gives the figures of the typical corner from the CI run of `signoff run signoff/llanotune.toml` (.ci/run on a clean clone, 25 December 2026, 40 minutes on 8 cores). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads); no part is drawn or extracted yet, and the model does not exist yet. The same run gave f0 from 8.70 to 10.67 MHz over the five corners with six mismatch samples each, with the calibration converging without railing in all 35 runs (codes 16 to 46), against an uncalibrated f0 of 8.37 to 13.63 MHz at code 32. The rows that miss at other corners and the parts not built yet are listed in signoff/pending, which CI prints.
 
 | Figure | Limit | Value (tt) | Bench |
 |---|---|---|---|
