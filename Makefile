@@ -31,7 +31,7 @@ gmid:
 # Whole circuit at the typical corner
 # ============================================================================
 sim: cosim
-	signoff sim signoff/llanotune.toml loop --corner tt
+	signoff sim signoff/llanotune.toml loop --corner tt --samples 0
 
 # ============================================================================
 # Tests

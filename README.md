@@ -59,7 +59,7 @@ The master bias must be PTAT, because the pairs run in moderate to weak inversio
 
 Two commands do all the set-up and running on a machine with the tools below:
 
-- `make sim` builds the search logic and runs the whole circuit at the typical corner. It prints f0, Q, the code and the calibration time.
+- `make sim` builds the search logic and runs the whole circuit once at the typical corner, with no mismatch samples. It prints f0, Q, the code and the calibration time. One run took 306 s of CPU time on one thread (run of 25 December 2026, schematic).
 - `make test` is the test command that CI runs. It builds from source, runs the project's pytest tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification over corners and mismatch. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A kit under PDK_ROOT. .ci/run installs the Debian and PyPI packages.
