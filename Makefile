@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists gmid sim test pytest signoff pending clean
+.PHONY: all netlists gmid sim crossings test pytest signoff pending clean
 
 all: cosim
 
@@ -17,7 +17,8 @@ include Makefile.logic
 # ============================================================================
 netlists:
 	$(PYTHON) tools/gen_bias_dac.py cells/bias_dac.spice
-	$(PYTHON) tools/gen_biquad.py cells/biquad.spice
+	$(PYTHON) tools/gen_ota_fast.py cells/ota_core_fast.spice
+	$(PYTHON) tools/gen_core.py cells/core.spice
 
 # ============================================================================
 # Sizing tables
@@ -32,6 +33,12 @@ gmid:
 # ============================================================================
 sim: cosim
 	signoff sim signoff/llanotune.toml loop --corner tt --samples 0
+
+# ============================================================================
+# Crossings of the specification's ranges, outside CI
+# ============================================================================
+crossings: cosim
+	signoff run crossings/crossings.toml -j 2
 
 # ============================================================================
 # Tests

@@ -12,8 +12,8 @@ comparator offset and pair weights
 * then with pair 2 at +vweight
 .param period  = 20n
 .param lead    = 5n
-.param vthr    = 1.3
-.param vrst    = 0.7
+.param vthr    = 1.2
+.param vrst    = 0.6
 .param span    = 8m
 .param nramp   = 320
 .param vstep   = {2*span/nramp}

@@ -1,6 +1,6 @@
 * leg testbench
 * ----------------------------------------------------------------------------
-* leg.sp    output resistance of a cascoded copy
+* leg.sp    output resistance of the outputs on v1 and v2
 * ----------------------------------------------------------------------------
 .option num_threads=1
 
@@ -13,27 +13,60 @@ bbias vdd ibias i=10u*(temper+273.15)/300.15
 rbias vdd ibias 10meg
 vcode code 0 {vdd}
 vhalf half 0 {vdd}
-xdac vdd 0 ibias code code code code code code half vtail vcp vcn bias_dac
+xdac vdd 0 ibias code code code code code code half vtail vfold vcp vcn bias_dac
 
 * ============================================================================
-* Core with one copy of each polarity
+* Outputs that land on the integrating nodes
 * ============================================================================
-xota vdd 0 cm cm vtail vcp vcn pa pb na nb ota_core
+* the matched cell's folded output and one fast-cell leg of each polarity
+xota vdd 0 cm cm vtail vfold vcp vcn outm na ota_core
+xfast vdd 0 cm cm vtail vcp vcn pa pb na nb vdd 0 0 vdd 0 vdd ota_core_fast
 xlegp vdd 0 outp pa nb vcp vcn ota_leg
 xlegn vdd 0 outn pb na vcp vcn ota_leg
+vom outm 0 1.0
 vop outp 0 1.0
 von outn 0 1.0
 
 .control
-dc vop 0.7 1.3 0.01
-let gp = abs(deriv(i(vop)))
-meas dc gmax_p max gp
-set gmax_p = $&gmax_p
-dc von 0.7 1.3 0.01
-let gn = abs(deriv(i(von)))
-meas dc gmax_n max gn
-let gworst = $gmax_p * ($gmax_p gt gmax_n) + gmax_n * (gmax_n ge $gmax_p)
-let rout = 1e-6 / gworst
-echo "leg_rout_mohm = $&rout"
+* worst incremental conductance over vcm +- 0.15 V
+dc vom 0.85 1.15 0.01
+let gm_out = abs(deriv(i(vom)))
+meas dc g_m max gm_out
+set g_m = $&g_m
+dc vop 0.85 1.15 0.01
+let gp_out = abs(deriv(i(vop)))
+meas dc g_p max gp_out
+set g_p = $&g_p
+dc von 0.85 1.15 0.01
+let gn_out = abs(deriv(i(von)))
+meas dc g_n max gn_out
+let worst = max($g_m, max($g_p, g_n))
+let rout = 1e-6 / worst
+let rfold = 1e-6 / $g_m
+set rout_core = $&rout
+set rfold_core = $&rfold
+
+* and over the replica range, printed beside it
+dc vom 0.6 1.2 0.01
+let gm_out = abs(deriv(i(vom)))
+meas dc g_m max gm_out
+set g_m = $&g_m
+dc vop 0.6 1.2 0.01
+let gp_out = abs(deriv(i(vop)))
+meas dc g_p max gp_out
+set g_p = $&g_p
+dc von 0.6 1.2 0.01
+let gn_out = abs(deriv(i(von)))
+meas dc g_n max gn_out
+let worst = max($g_m, max($g_p, g_n))
+let rout = 1e-6 / worst
+let rfold = 1e-6 / $g_m
+set rout_replica = $&rout
+set rfold_replica = $&rfold
+
+echo "leg_rout_mohm = $rout_core"
+echo "fold_rout_mohm = $rfold_core"
+echo "leg_rout_replica_mohm = $rout_replica"
+echo "fold_rout_replica_mohm = $rfold_replica"
 .endc
 .end

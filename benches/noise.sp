@@ -3,7 +3,7 @@
 * noise.sp    input-referred noise after calibration
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.param dv_cal=29.8m load_noisy=0
+.param dv_cal=30.7m load_noisy=0
 .include benches/include/testbench.inc
 * search logic, built by make cosim; signoff puts the project root in $ROOT
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p

@@ -28,7 +28,7 @@ vc2 c2 0 {vdd*b2}
 vc1 c1 0 {vdd*b1}
 vc0 c0 0 {vdd*b0}
 vhalf half 0 0
-xdac vdd 0 ibias c5 c4 c3 c2 c1 c0 half vtail vcp vcn bias_dac
+xdac vdd 0 ibias c5 c4 c3 c2 c1 c0 half vtail vfold vcp vcn bias_dac
 
 * ============================================================================
 * Device under test
@@ -36,12 +36,10 @@ xdac vdd 0 ibias c5 c4 c3 c2 c1 c0 half vtail vcp vcn bias_dac
 vd dp 0 0
 ep inp cm dp 0 0.5
 en inn cm dp 0 -0.5
-xota vdd 0 inp inn vtail vcp vcn pa pb na nb ota_core
-xlegp vdd 0 outp pa nb vcp vcn ota_leg
-xlegn vdd 0 outn pb na vcp vcn ota_leg
-* output held at the top of the replica range, where the legs have least room
-vop outp 0 1.3
-von outn 0 0.7
+xota vdd 0 inp inn vtail vfold vcp vcn out na ota_core
+* output held at the top of the replica range, where the fold cascode has
+* least room
+vout out 0 1.2
 
 .control
 foreach code 0 32 63
@@ -50,13 +48,10 @@ foreach code 0 32 63
   op
   let margin = v(xota.tail) - @m.xota.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
   set margin_$code = $&margin
-  echo "code $code tail_margin $&margin vtail $&v(vtail) vcp $&v(vcp) vcn $&v(vcn) pa $&v(pa) na $&v(na)"
+  echo "code $code tail_margin $&margin vtail $&v(vtail) vfold $&v(vfold) vcp $&v(vcp) vcn $&v(vcn) na $&v(na)"
   dc vd -0.01 0.01 0.001
-  let gmp = deriv(i(vop))
-  let gmn = deriv(i(von))
-  meas dc gp find gmp at=0
-  meas dc gn find gmn at=0
-  let gm = (gp - gn) / 2
+  let gout = deriv(i(vout))
+  meas dc gm find gout at=0
   set gm_$code = $&gm
   echo "code $code gm $&gm"
 end

@@ -16,7 +16,7 @@ bbias vdd ibias i=10u*(temper+273.15)/300.15
 rbias vdd ibias 10meg
 vcode code 0 {vdd}
 vhalf half 0 {vdd}
-xdac vdd 0 ibias code code code code code code half vtail vcp vcn bias_dac
+xdac vdd 0 ibias code code code code code code half vtail vfold vcp vcn bias_dac
 
 * ============================================================================
 * Follower loop, opened at the OTA_in gate
@@ -39,8 +39,8 @@ vtest_in test_in 0 dc 0 ac 1
 * ============================================================================
 * Damping loop, opened at the OTA2 gate
 * ============================================================================
-* v1 keeps C1 with its Rz and the three legs that land on it; OTA1 and OTA3
-* are replaced by cores with the same gate load
+* v1 keeps C1 with its Rz, the OTA_in and OTA2 legs that land on it, OTA3's
+* folded output and OTA1's input; OTA2's other legs go to cm
 xd2 vdd 0 gate_d cm vtail vcp vcn pa_2 pb_2 na_2 nb_2 vdd 0 0 vdd 0 vdd ota_core_fast
 xdleg vdd 0 v1 pb_2 na_2 vcp vcn ota_leg
 xdb1 vdd 0 cm pa_2 nb_2 vcp vcn ota_leg
@@ -48,13 +48,17 @@ xdb2 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
 xdb3 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
 xdb4 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
 xdb5 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
-xo1 vdd 0 v1 cm vtail vcp vcn pa_1 pb_1 na_1 nb_1 ota_core
-xo3 vdd 0 cm cm vtail vcp vcn pa_3 pb_3 na_3 nb_3 ota_core
-xl3 vdd 0 v1 pb_3 na_3 vcp vcn ota_leg
+xo1 vdd 0 v1 cm vtail vfold vcp vcn v2h na_1 ota_core
+vv2h v2h 0 1.0
+xo3 vdd 0 cm cm vtail vfold vcp vcn v1 na_3 ota_core
+xt3 vdd 0 na_3 vtail vfold vcp vcn lph hph ota_tap
+vlph lph 0 1.0
+vhph hph 0 1.0
 xi0 vdd 0 cm cm vtail vcp vcn pa_0 pb_0 na_0 nb_0 vdd 0 0 vdd 0 vdd ota_core_fast
 xl0 vdd 0 v1 pb_0 na_0 vcp vcn ota_leg
-xrz v1 ctop 0 sky130_fd_pr__res_high_po w=2 l=1.84
-xcap ctop 0 sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+xrz v1 ctop 0 sky130_fd_pr__res_high_po w=2 l=2.5
+* C1 as one MIM of the same area as its 23 units
+xcap ctop 0 sky130_fd_pr__cap_mim_m3_1 w=30.3 l=30.3
 * dc level of v1 held by a weak path, open at the loop's frequencies
 rhold v1 cm 100meg
 lbreak_d v1 gate_d 1k

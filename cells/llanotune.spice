@@ -12,14 +12,15 @@
 * ============================================================================
 * Analog blocks
 * ============================================================================
-xdac vdd vss ibias code5 code4 code3 code2 code1 code0 half vtail vcp vcn bias_dac
-xcore vdd vss iin lp bp hp bs ap vcm vtail vcp vcn sb sbb sc scb sd sdb biquad
-xrep vdd vss vcalp vcaln vrst vthr vcm vtail vcp vcn en en_b rst rst_b join
-+ join_b swap swap_b sample sample_b cr_s cr2_s replica
+xdac vdd vss ibias code5 code4 code3 code2 code1 code0 half vtail vfold vcp vcn bias_dac
+xcore vdd vss iin lp bp hp bs ap vcm vtail vfold vcp vcn sb sbb sc scb sd sdb
++ vcalp vcaln vrst vthr en en_b rst rst_b join join_b swap swap_b
++ sample sample_b cr_s cr2_s core
 xcmp vdd vss strobe cr_s vthr vrst cr2_s ibias en en_b cmp cmp_b comparator
 
 * estimated wire loads of the long bias lines until the core is drawn
 cw_vtail vtail vss 20f
+cw_vfold vfold vss 10f
 cw_vcp vcp vss 10f
 cw_vcn vcn vss 10f
 

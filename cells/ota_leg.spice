@@ -5,13 +5,15 @@
 
 .subckt ota_leg vdd vss out pg ng vcp vcn
 
-* PMOS half, two W=2 fingers to match the switched diode units of OTA2
-xp1a sp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1b sp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 out vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS half, two unit fingers of the fast cell's diode; small short mains
+* keep the gate lines light and in strong inversion, long cascodes keep the
+* output resistance, at the current density of the diode units' cascodes
+xp1a sp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1b sp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2 out vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* NMOS half, equal to the core diode
+* NMOS half, equal to the fast cell's diode
 xn2 out vcn sn vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 sn ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 sn ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ota_leg

@@ -14,17 +14,19 @@ from meas import MeasError, read_wrdata, resolve, run
 # ============================================================================
 
 OUTPUTS           = ("lp", "bp", "hp", "bs", "ap")
-MIN_BAND_POINTS   = 5
-FIT_PASSES        = 4
-DELAY_GRID_POINTS = 121
+FIT_DEGREE        = 6
+MIN_BAND_POINTS   = 10
+FIT_PASSES        = 8
+SETTLED           = 1e-5
 
-# The numerator delay is searched within 0.6 rad of phase at the band centre
-# (9.5 ns at 10 MHz), far beyond any copy delay, so a minimum at the edge
-# means the data is not a biquad.
-DELAY_PHASE_LIMIT = 0.6
+# Every other root of the fitted polynomial must lie this many times further
+# out than the pair. A single delay of 0.6 rad at f0, far beyond any copy
+# delay, already brings its roots in to about 3 f0, so a root closer than
+# that belongs to the response itself (a third pole, a second resonance).
+ROOT_SEPARATION   = 3.0
 
-# A biquad with copy delays fits to about 0.02% rms, so 2% rejects data whose
-# shape is wrong (a flipped output, a second resonance) rather than mildly off.
+# The fit leaves under 0.03% rms on the transistor biquad, so 2% rejects data
+# whose shape is wrong rather than mildly off.
 MAX_FIT_RESIDUAL  = 0.02
 
 
@@ -74,28 +76,45 @@ def ratio_q(frequency, lp, bp, f0):
 # Second-order fit
 # ============================================================================
 
-def solve_quadratic(x, target, weight):
-    """Real a0, a1, a2 with a0 + a1*(jx) + a2*(jx)^2 nearest to target, and the rms residual."""
-    count = len(x)
-    matrix = np.zeros((2 * count, 3))
-    matrix[:count, 0] = weight
-    matrix[:count, 2] = -weight * x**2
-    matrix[count:, 1] = weight * x
-    rhs = np.concatenate([weight * target.real, weight * target.imag])
-    coefficients, *_ = np.linalg.lstsq(matrix, rhs, rcond=None)
-    a0, a1, a2 = coefficients
-    model = a0 + a1 * (1j * x) + a2 * (1j * x) ** 2
-    residual = float(np.sqrt(np.mean(np.abs(model / target - 1.0) ** 2)))
+def solve_polynomial(x, target, weight):
+    """Real c0..cN with sum(c_k (jx)^k) nearest to target, and the rms residual."""
+    s = 1j * x
+    basis = np.array([s**power for power in range(FIT_DEGREE + 1)]).T
+    weighted = basis * weight[:, None]
+    matrix = np.vstack([weighted.real, weighted.imag])
+    rhs = np.concatenate([(weight * target).real, (weight * target).imag])
+
+    # Columns scaled to unit norm, since (jx)^6 spans 4^6 over the band
+    scale = np.linalg.norm(matrix, axis=0)
+    coefficients = np.linalg.lstsq(matrix / scale, rhs, rcond=None)[0] / scale
+    residual = float(np.sqrt(np.mean(np.abs(basis @ coefficients / target - 1.0) ** 2)))
     return coefficients, residual
 
 
-def fit_band(frequency, lowpass, centre):
-    """Fit 1/H = exp(s*delay) * (a0 + a1*s + a2*s^2) to the low-pass ratio H around centre.
+def dominant_pair(roots, centre):
+    """The two roots nearest the origin, as (a0, a1) of s^2 + a1 s + a0, and the rest."""
+    if roots.size < 2:
+        raise MeasError("no usable fit: the fitted polynomial has fewer than two roots")
+    roots = roots[np.argsort(np.abs(roots))]
+    first, second = roots[0], roots[1]
+    if abs(first.imag) <= 1e-9 * abs(first) and abs(second.imag) > 1e-9 * abs(second):
+        real, pair = abs(first) * centre / 1e6, abs(second) * centre / 1e6
+        raise MeasError(f"no usable fit: a real root at {real:.4g} MHz lies alone below "
+                        f"a complex pair at {pair:.4g} MHz, so no pair leads the response")
+    a0 = float((first * second).real)
+    a1 = float(-(first + second).real)
+    return a0, a1, max(abs(first), abs(second)), roots[2:]
 
-    The lp copy passes both integrator delays and its own mirror poles, which
-    a bare quadratic can only absorb into a1 (1 ns in each integrator then
-    reads Q = 1.24 against a true 1.15). A numerator delay is fitted with the
-    quadratic, by a line search on the residual, to take them out.
+
+def fit_band(frequency, lowpass, centre):
+    """Fit 1/H = (a0 + a1*s + a2*s^2) * C(s) to the low-pass ratio H around centre.
+
+    C(s) is a polynomial of degree 4 with C(0) = 1, fitted with the pair as
+    one polynomial of degree 6, and the pair is the two roots nearest the
+    origin. In 1/H the s^2 term carries the delays of OTA1 and OTA3 and both
+    leads, the s term the delay of OTA2 against them and the lead of Rz2, and
+    the constant term none, so no single delay can follow them. One common
+    delay left f0 up to 3% off the roots at Q = 0.5.
     """
     band = (frequency >= centre / 2.0) & (frequency <= centre * 2.0)
     count = int(band.sum())
@@ -110,40 +129,27 @@ def fit_band(frequency, lowpass, centre):
     # Relative error, so every point counts alike
     weight = np.abs(lowpass[band])
 
-    def residual_at(phase):
-        return solve_quadratic(x, inverse * np.exp(-1j * x * phase), weight)[1]
-
-    # Delay as phase at centre, grid then golden section
-    grid = np.linspace(-DELAY_PHASE_LIMIT, DELAY_PHASE_LIMIT, DELAY_GRID_POINTS)
-    best = int(np.argmin([residual_at(phase) for phase in grid]))
-    if best in (0, len(grid) - 1):
-        raise MeasError("no usable fit: numerator delay at the edge of its range")
-    low, high = grid[best - 1], grid[best + 1]
-    golden = (math.sqrt(5.0) - 1.0) / 2.0
-    for _ in range(40):
-        inner_low = high - golden * (high - low)
-        inner_high = low + golden * (high - low)
-        if residual_at(inner_low) < residual_at(inner_high):
-            high = inner_high
-        else:
-            low = inner_low
-    phase = 0.5 * (low + high)
-    (a0, a1, a2), residual = solve_quadratic(x, inverse * np.exp(-1j * x * phase), weight)
-
-    if a0 * a2 <= 0.0:
-        raise MeasError(f"no usable fit: a0*a2 = {a0 * a2:.3g} is not positive")
-    if a0 < 0.0:
-        raise MeasError("no usable fit: low-pass ratio has the wrong sign")
-    if a1 <= 0.0:
-        raise MeasError(f"no usable fit: damping a1 = {a1:.3g} is not positive")
+    coefficients, residual = solve_polynomial(x, inverse, weight)
     if residual > MAX_FIT_RESIDUAL:
         raise MeasError(f"no usable fit: rms residual {100 * residual:.3g}% "
                         f"above {100 * MAX_FIT_RESIDUAL:.3g}%")
+    if coefficients[0] <= 0.0:
+        raise MeasError("no usable fit: low-pass ratio has the wrong sign")
 
-    f0 = centre * math.sqrt(a0 / a2)
-    q = math.sqrt(a0 * a2) / a1
-    delay = phase / (2.0 * math.pi * centre)
-    return f0, q, delay, residual
+    a0, a1, pair_radius, others = dominant_pair(np.roots(coefficients[::-1]), centre)
+    if a0 <= 0.0:
+        raise MeasError(f"no usable fit: a0 = {a0:.3g} is not positive")
+    if a1 <= 0.0:
+        raise MeasError(f"no usable fit: damping a1 = {a1:.3g} is not positive")
+    if others.size and np.min(np.abs(others)) < ROOT_SEPARATION * pair_radius:
+        nearest = others[np.argmin(np.abs(others))]
+        raise MeasError(f"no usable fit: another root at {abs(nearest) * centre / 1e6:.4g} MHz, "
+                        f"within {ROOT_SEPARATION:g} times the pair at "
+                        f"{pair_radius * centre / 1e6:.4g} MHz")
+
+    f0 = centre * math.sqrt(a0)
+    q = math.sqrt(a0) / a1
+    return f0, q, residual
 
 
 def fit_biquad(frequency, lowpass, start):
@@ -151,12 +157,12 @@ def fit_biquad(frequency, lowpass, start):
     f0 = start
     for _ in range(FIT_PASSES):
         previous = f0
-        f0, q, delay, residual = fit_band(frequency, lowpass, previous)
+        f0, q, residual = fit_band(frequency, lowpass, previous)
         if not frequency[0] < f0 < frequency[-1]:
             raise MeasError(f"no usable fit: f0 = {f0 / 1e6:.4g} MHz outside the sweep")
-        if abs(f0 / previous - 1.0) < 1e-4:
-            break
-    return f0, q, delay, residual
+        if abs(f0 / previous - 1.0) < SETTLED:
+            return f0, q, residual
+    raise MeasError(f"no usable fit: f0 still moving after {FIT_PASSES} passes")
 
 
 # ============================================================================
@@ -203,16 +209,25 @@ def allpass_phase(frequency, allpass, at):
 # Measurement
 # ============================================================================
 
-def measure(frequency, outputs):
-    lp, bp, hp, ap = (outputs[name] for name in ("lp", "bp", "hp", "ap"))
-
+def input_current(outputs):
     # lp + bp + hp is the input current times the common input pole
-    common = lp + bp + hp
+    common = outputs["lp"] + outputs["bp"] + outputs["hp"]
     if np.any(np.abs(common) <= 1e-9 * np.max(np.abs(common))):
         raise MeasError("lp + bp + hp vanishes in the sweep")
+    return common
 
+
+def fit(frequency, outputs):
+    """Fitted f0 and Q of lp/(lp + bp + hp), starting from the |hp| = |lp| crossing."""
+    start = ratio_crossing(frequency, outputs["lp"], outputs["hp"])
+    f0, q, _ = fit_biquad(frequency, outputs["lp"] / input_current(outputs), start)
+    return f0, q
+
+
+def measure(frequency, outputs):
+    lp, bp, hp, ap = (outputs[name] for name in ("lp", "bp", "hp", "ap"))
+    f0, q = fit(frequency, outputs)
     f0_ratio = ratio_crossing(frequency, lp, hp)
-    f0, q, _, _ = fit_biquad(frequency, lp / common, f0_ratio)
 
     return {
         "f0_mhz":       f0 / 1e6,
@@ -220,7 +235,7 @@ def measure(frequency, outputs):
         "f0_ratio_mhz": f0_ratio / 1e6,
         "q_ratio":      ratio_q(frequency, lp, bp, f0_ratio),
         "q_3db":        float(q_3db(frequency, bp)),
-        "ap_phase_deg": allpass_phase(frequency, ap / common, f0),
+        "ap_phase_deg": allpass_phase(frequency, ap / input_current(outputs), f0),
     }
 
 

@@ -118,6 +118,117 @@ def test_reference_root_at_unit_q():
 
 
 # ============================================================================
+# Delay in every OTA and leads on both capacitors
+# ============================================================================
+
+def core(frequency, f0, q, delays, leads, input_pole=INPUT_POLE):
+    """Output currents of the loop with delays (OTA1, OTA2, OTA3) and leads (Rz1 C1, Rz2 C2).
+
+    Each capacitor is C in series with its Rz, and every copy of one OTA has
+    that OTA's delay, so lp + bp + hp is still the input current times the
+    input pole:
+        v1 = (1 + s tz1)/s * (Iin - k w0 d2 v1 - w0 d3 v2)
+        v2 = (1 + s tz2)/s * w0 d1 v1
+        lp = w0 d3 v2,  bp = k w0 d2 v1,  hp = Iin - bp - lp
+    """
+    s = 2j * np.pi * frequency
+    w0 = 2.0 * np.pi * f0
+    k = 1.0 / q
+    d1, d2, d3 = (np.exp(-s * delay) for delay in delays)
+    z1, z2 = ((1.0 + s * lead) / s for lead in leads)
+    common = 1.0 / (1.0 + s / (2.0 * np.pi * input_pole))
+    v1 = z1 * common / (1.0 + z1 * k * w0 * d2 + z1 * z2 * w0**2 * d1 * d3)
+    v2 = z2 * w0 * d1 * v1
+    lp = w0 * d3 * v2
+    bp = k * w0 * d2 * v1
+    hp = common - bp - lp
+    return {"lp": lp, "bp": bp, "hp": hp, "bs": common - bp, "ap": common - 2.0 * bp}
+
+
+def core_root(f0, q, delays, leads):
+    """Newton on s^2 + k w0 s d2 (1 + s tz1) + w0^2 d1 d3 (1 + s tz1)(1 + s tz2) = 0."""
+    w0 = 2.0 * math.pi * f0
+    k = 1.0 / q
+    (t1, t2, t3), (tz1, tz2) = delays, leads
+
+    def characteristic(s):
+        return (s * s + k * w0 * s * cmath.exp(-s * t2) * (1.0 + s * tz1)
+                + w0**2 * cmath.exp(-s * (t1 + t3)) * (1.0 + s * tz1) * (1.0 + s * tz2))
+
+    s = w0 * complex(-k / 2.0, max(math.sqrt(max(1.0 - k * k / 4.0, 0.0)), 0.3))
+    for _ in range(50):
+        step = 1e-6 * w0
+        slope = (characteristic(s + step) - characteristic(s - step)) / (2.0 * step)
+        s -= characteristic(s) / slope
+    assert abs(characteristic(s)) < 1e-9 * w0**2
+    assert s.imag > 0.0
+    return abs(s) / (2.0 * math.pi), abs(s) / (-2.0 * s.real)
+
+
+# OTA1 and OTA3 slow and matched, OTA2 fast, Rz2 larger than Rz1
+SLOW_CORE = {"delays": (1.5e-9, 0.4e-9, 1.5e-9), "leads": (0.5e-9, 2.0e-9)}
+
+
+@pytest.mark.parametrize("q", [0.5, 2.0])
+def test_core_delays_land_on_exact_roots(write_ac, q):
+    frequency = sweep()
+    path = write_ac(frequency, vectors(core(frequency, 10e6, q, **SLOW_CORE)))
+    figures = acfit.measure_file(path)
+    f0_true, q_true = core_root(10e6, q, **SLOW_CORE)
+    assert figures["f0_mhz"] == pytest.approx(f0_true / 1e6, rel=1e-3)
+    assert figures["q_bp"] == pytest.approx(q_true, rel=2e-3)
+
+
+@pytest.mark.parametrize("q", [0.5, 0.71, 1.0, 2.0])
+def test_core_delays_every_setting(q):
+    frequency = sweep(per_decade=40)
+    figures = acfit.measure(frequency, core(frequency, 10e6, q, **SLOW_CORE))
+    f0_true, q_true = core_root(10e6, q, **SLOW_CORE)
+    assert figures["f0_mhz"] == pytest.approx(f0_true / 1e6, rel=1e-3)
+    assert figures["q_bp"] == pytest.approx(q_true, rel=2e-3)
+
+
+def test_reference_root_of_slow_core():
+    f0_true, q_true = core_root(10e6, 0.5, **SLOW_CORE)
+    assert f0_true == pytest.approx(9.977e6, rel=1e-3)
+    assert q_true == pytest.approx(0.509, abs=0.002)
+
+
+# ============================================================================
+# Responses that are not a biquad
+# ============================================================================
+
+def test_slow_damping_path_rejected():
+    # 4 ns in OTA2 at Q = 0.5 leaves one real pole below a complex pair
+    frequency = sweep()
+    outputs = core(frequency, 10e6, 0.5, delays=(0.0, 4e-9, 0.0), leads=(0.0, 0.0))
+    with pytest.raises(MeasError, match="alone below"):
+        acfit.measure(frequency, outputs)
+
+
+@pytest.mark.parametrize("q", [0.5, 2.0])
+def test_second_resonance_rejected(q):
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, q)
+    common = outputs["lp"] + outputs["bp"] + outputs["hp"]
+    x = 1j * frequency / 20e6
+    outputs["lp"] = outputs["lp"] / (1.0 + x + x * x)
+    outputs["hp"] = common - outputs["bp"] - outputs["lp"]
+    with pytest.raises(MeasError, match="another root"):
+        acfit.measure(frequency, outputs)
+
+
+def test_real_pole_in_band_rejected():
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    common = outputs["lp"] + outputs["bp"] + outputs["hp"]
+    outputs["lp"] = outputs["lp"] / (1.0 + 1j * frequency / 5e6)
+    outputs["hp"] = common - outputs["bp"] - outputs["lp"]
+    with pytest.raises(MeasError, match="alone below"):
+        acfit.measure(frequency, outputs)
+
+
+# ============================================================================
 # Wrong signs
 # ============================================================================
 

@@ -6,7 +6,7 @@
 its own mismatch draw (m= would share one)."""
 import sys
 
-BASE_UNITS = 14
+BASE_UNITS = 5
 BITS = 6
 OUT = sys.argv[1] if len(sys.argv) > 1 else "cells/bias_dac.spice"
 
@@ -21,21 +21,21 @@ HEAD = """\
 * ============================================================================
 * LSB unit
 * ============================================================================
-* L=11.5 gives 0.22 uA from a 5 uA diode unit of W=4 L=2; the long device keeps
+* L=5.8 gives 0.43 uA from a 5 uA diode unit of W=4 L=2; the long device keeps
 * the ratio insensitive to the switch drop.
 .subckt bias_dac_unit vdd vss out gate vbn
 xsw out gate mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmir mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=11.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_dac_unit
 
-* half-LSB unit: two LSB mirrors in series, since L stops at 20 um
+* half-LSB unit: two LSB mirrors in series, twice the length
 .subckt bias_dac_half vdd vss out gate vbn
 xsw out gate mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmir1 mid vbn low vss sky130_fd_pr__nfet_01v8 w=1 l=11.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmir2 low vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=11.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir1 mid vbn low vss sky130_fd_pr__nfet_01v8 w=1 l=5.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir2 low vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_dac_half
 
-.subckt bias_dac vdd vss ibias code5 code4 code3 code2 code1 code0 half vtail vcp vcn
+.subckt bias_dac vdd vss ibias code5 code4 code3 code2 code1 code0 half vtail vfold vcp vcn
 
 * ============================================================================
 * Master bias diode
@@ -54,8 +54,18 @@ xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd
 * full copy into the tail gate line
 xcopy vtail sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * tail diode, two units equal to the tail devices of every OTA
-xtail1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* ============================================================================
+* Fold source gate
+* ============================================================================
+* a full tail copy into a PMOS diode of the fold source units, so every fold
+* source carries one tail current
+xfsnk1 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfsnk2 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfdio1 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfdio2 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ============================================================================
 * Cascode gates
@@ -64,10 +74,10 @@ xtail2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 
 * quarter of the cascode W/L it sits 2.7 cascode overdrives above Vth, enough
 * for the main device, whose W/L is half the cascode's
 xcnsrc vcn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcndio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 nf=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
+xcndio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
 * half copy out of the PMOS cascode diode, a fifth of the leg cascode W/L at
 * twice its current, with margin for the cascode's body effect
-xcpsnk vcp vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcpsnk vcp vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcpdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends bias_dac

@@ -23,10 +23,10 @@ vlogic vlogic 0 dc {vdd} pwl(0 0 0.5u {vdd})
 vcm_src cm_src 0 1.0
 rcm cm_src vcm 100
 ccm vcm 0 10p
-vrst_src rst_src 0 0.7
+vrst_src rst_src 0 0.6
 rrst rst_src vrst 100
 crst vrst 0 10p
-vthr_src thr_src 0 1.3
+vthr_src thr_src 0 1.2
 rthr thr_src vthr 100
 cthr vthr 0 10p
 vcalp_src calp_src 0 {1.0+dv_cal/2}

@@ -1,0 +1,254 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst    block benches at the crossings of the ranges
+.. ----------------------------------------------------------------------------
+
+=============================================
+Block benches at the crossings of the ranges
+=============================================
+
+1 Crossings
+===========
+
+The locked corners pair slow devices with high passives and fast devices
+with low passives, and put fast devices at 1.9 V only. The crossings
+configuration runs the shortest bench of each block at the four corners in
+the following table, which pair the other ends of the specification's ranges
+(supply 1.7 to 1.9 V, -40 to 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 10 14 32
+
+   * - Corner
+     - Devices
+     - vdd
+     - temp
+     - res, cap
+     - Crossing
+   * - ss_cold_rc_typ
+     - ss
+     - 1.7 V
+     - -40 C
+     - typical
+     - slow and cold at low supply, with typical passives
+   * - ff_hot_1v7
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+     - fast and hot at low supply
+   * - ss_hot_rc_low
+     - ss
+     - 1.7 V
+     - 85 C
+     - low
+     - slowest mirrors against the shortest Rz*C lead, least leg headroom
+   * - ff_cold_rc_high
+     - ff
+     - 1.9 V
+     - -40 C
+     - high
+     - fastest mirrors and lowest codes against the longest Rz*C lead
+
+The benches are span, leg, stability, comp (with no mismatch samples), replica
+and ota. The rows restate the specification's limits that these benches carry
+and the project's own rows, and reported rows give the OTA delays at code 32.
+The comparator offset has no samples here, so the
+row holds the systematic offset to the specification's 2 mV on either side.
+``make crossings`` runs the configuration. It is not part of CI.
+
+2 Run
+=====
+
+The results below come from one run on 25 December 2026 at 06:13 UTC,
+
+``signoff run CONFIG -j 2 --out build/ota/crossings_head``
+
+which took 153 s on 2 processes and ended in SIGNOFF FAIL on gm_span_high.
+The cells were being redesigned at the time of the run, so CONFIG was the
+crossings configuration with its cells, cell list and benches taken from the
+committed tree at bed7360 (the first-light schematic, with the biquad and
+replica cells), and with the ota testbench's instance lines written for those
+cells. That tree's replica bench has no core, so the replica_tracking row was
+left out and was not run. Every figure comes from the schematic (transistor
+netlists with junction areas and estimated wire loads). Nothing is drawn or
+extracted.
+
+3 Rows
+======
+
+The following table gives each row at each crossing. A row is met unless it is
+marked missed. Stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 15 15 15 15
+
+   * - Row
+     - Limit
+     - ss_cold_rc_typ
+     - ff_hot_1v7
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - gm_span_low
+     - at most 0.65
+     - 0.391
+     - 0.427
+     - 0.413
+     - 0.413
+   * - gm_span_high
+     - at least 1.35
+     - 1.424
+     - 1.347 (missed)
+     - 1.365
+     - 1.396
+   * - loop_stability (deg)
+     - at least 60
+     - 89.9
+     - 63.8
+     - 75.1
+     - 79.8
+   * - comparator_offset (mV)
+     - -2 to 2
+     - 0.05
+     - 0.15
+     - 0.05
+     - 0.05
+   * - comparator_weight
+     - 0.95 to 1.05
+     - 1.00
+     - 0.98
+     - 0.99
+     - 0.97
+   * - replica_tracking (%)
+     - -0.4 to 0.4
+     - not run
+     - not run
+     - not run
+     - not run
+   * - leg_output_resistance (Mohm, stretch)
+     - at least 5
+     - 1.13 (missed)
+     - 0.135 (missed)
+     - 0.201 (missed)
+     - 3.64 (missed)
+   * - replica_zero_input (mV, stretch)
+     - -6 to 6
+     - 34.0 (missed)
+     - 85.2 (missed)
+     - 61.4 (missed)
+     - 33.3 (missed)
+
+The reported rows give the effective delays of the ota testbench at code 32 in
+the following table, in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_cold_rc_typ
+     - ff_hot_1v7
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - tau1_code32_ns
+     - 1.03
+     - 1.44
+     - 1.16
+     - 1.04
+   * - tau3_code32_ns
+     - 1.27
+     - 1.75
+     - 1.45
+     - 1.31
+   * - tau2_q0_code32_ns
+     - 2.84
+     - 4.90
+     - 3.38
+     - 3.69
+   * - tau2_q1_code32_ns
+     - 1.37
+     - 3.90
+     - 2.65
+     - 2.35
+   * - tau2_q2_code32_ns
+     - 0.69
+     - 3.28
+     - 2.25
+     - 1.80
+   * - tau2_q3_code32_ns
+     - 0.88
+     - 3.23
+     - 1.99
+     - 1.50
+
+4 Other figures
+===============
+
+The benches print more figures than their rows judge. The following table
+gives those that show how far each block is from its limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_cold_rc_typ
+     - ff_hot_1v7
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - span tail margin at code 63 (V)
+     - 0.231
+     - 0.227
+     - 0.204
+     - 0.256
+   * - span gm at code 32 (uS)
+     - 78.4
+     - 86.3
+     - 77.8
+     - 91.6
+   * - follower phase margin (deg)
+     - 89.9
+     - 63.8
+     - 75.1
+     - 79.8
+   * - damping phase margin (deg)
+     - 98.0
+     - 78.9
+     - 84.4
+     - 88.2
+   * - comparator tail Vds (mV)
+     - 148
+     - 228
+     - 194
+     - 183
+   * - comparator delay (ns)
+     - 5.55
+     - 2.61
+     - 3.63
+     - 3.98
+   * - replica reading at code 36 (MHz)
+     - 10.19
+     - 12.56
+     - 11.62
+     - 10.94
+
+5 Findings
+==========
+
+gm_span_high misses at ff_hot_1v7 by 0.003. At code 63 the positive leg of
+the span bench, held at 1.3 V, reads 113 uS against 119 uS for the negative
+leg, while the two agree within 0.5% in a span run at the locked ff_hot
+(1.9 V, 1.366) on the same tree. The tail margin is 0.227 V at both
+supplies, so the loss is in the PMOS half of the leg, whose headroom the leg
+row also shows. The crossing stays a row of this configuration, and the miss
+must be mended or listed. The follower loop keeps 3.8 deg of phase margin
+above its limit at the same crossing. Both stretch rows miss at every
+crossing, as they do at the locked corners, and are worst at ff_hot_1v7
+(0.135 Mohm, 85.2 mV).
+
+The OTA2 delay at code 32 moves with q_sel by 1.4 to 2.2 ns over the
+crossings, far beyond the 0.12 ns that the excess-phase budget allows
+(Llanotune architecture, section 5.1), so one Rz1 cannot match every Q
+setting. These figures belong to the first-light cells. The redesigned cells
+must be run again with ``make crossings`` once they are committed.
