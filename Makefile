@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists gmid sim crossings test pytest signoff pending clean
+.PHONY: all netlists layout picture gmid sim crossings test pytest signoff pending clean
 
 all: cosim
 
@@ -19,6 +19,16 @@ netlists:
 	$(PYTHON) tools/gen_bias_dac.py cells/bias_dac.spice
 	$(PYTHON) tools/gen_ota_fast.py cells/ota_core_fast.spice
 	$(PYTHON) tools/gen_core.py cells/core.spice
+
+# ============================================================================
+# Layout of the core, GDS and LVS schematic into build/layout
+# ============================================================================
+layout:
+	$(PYTHON) layout/core.py
+
+# the committed picture of the layout, remade by hand after a layout change
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/layout-core.png
 
 # ============================================================================
 # Sizing tables

@@ -31,10 +31,18 @@ xcin iin vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 * ============================================================================
 * Integrating capacitors
 * ============================================================================
-* 23 units of 6.2 um square each, 1.85 pF, so that gm/C sits at 10 MHz
+* 21 units of 6.2 um square each, 1.69 pF, so that gm/C sits at 10 MHz
 * near code 32
-xrz1 v1 c1top vss sky130_fd_pr__res_high_po w=2 l=2.5
-xrz2 v2 c2top vss sky130_fd_pr__res_high_po w=1 l=3.4
+* lead gate: vcm less the Vsg of a diode at a quarter of a side current,
+* held by four MIM units against the signal that the leads couple in
+xzd vzg vzg vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzs vzg vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xzc_0 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xzc_1 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xzc_2 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xzc_3 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xrz1 c1top vzg v1 vdd sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=1 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xrz2 c2top vzg v2 vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18
 xc1_0 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_2 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
@@ -56,8 +64,6 @@ xc1_17 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_18 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_19 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_20 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xc1_21 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xc1_22 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc2_0 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc2_1 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc2_2 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
@@ -79,8 +85,6 @@ xc2_17 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc2_18 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc2_19 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc2_20 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xc2_21 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xc2_22 c2top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 
 * ============================================================================
 * Output legs
@@ -167,8 +171,6 @@ xcr_17 cr vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr_18 cr vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr_19 cr vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr_20 cr vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_21 cr vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_22 cr vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_0 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_1 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
@@ -190,37 +192,5 @@ xcr2_17 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_18 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_19 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_20 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_21 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_22 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-* until the core is drawn: 10 fF on each integrating node, 5 fF on each
-* output, 3 fF on each mirror gate line
-cw_iin iin vss 5f
-cw_v1 v1 vss 10f
-cw_v2 v2 vss 10f
-cw_lp lp vss 5f
-cw_bp bp vss 5f
-cw_hp hp vss 5f
-cw_bs bs vss 5f
-cw_ap ap vss 5f
-cw_cr cr vss 10f
-cw_cr2 cr2 vss 10f
-cw_crs cr_s vss 5f
-cw_cr2s cr2_s vss 5f
-cw_pa_in pa_in vss 3f
-cw_pa_2 pa_2 vss 3f
-cw_pb_in pb_in vss 3f
-cw_pb_2 pb_2 vss 3f
-cw_na_in na_in vss 3f
-cw_na_2 na_2 vss 3f
-cw_nb_in nb_in vss 3f
-cw_nb_2 nb_2 vss 3f
-cw_na_1 na_1 vss 3f
-cw_na_3 na_3 vss 3f
-cw_na_rp na_rp vss 3f
-cw_na_rn na_rn vss 3f
 
 .ends core

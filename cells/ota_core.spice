@@ -32,10 +32,10 @@ xrs2 s2 tail vss sky130_fd_pr__res_high_po w=1 l=1
 * ============================================================================
 * Each source carries the whole tail current, so each fold branch keeps half
 * of it. Their mismatch moves only the static output current.
-xsa fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsa2 fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsb fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsb2 fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsa2 fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsb fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsb2 fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * wide lvt cascodes, a low fold node pole and a low Vsg
 xca na vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcb out vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

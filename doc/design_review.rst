@@ -166,3 +166,150 @@ the shortest run that shows it.
        tail, and the sampled inputs carry equal gate loads.
      - ``comp`` bench prints weight_ratio at every corner (0.97 to 1.00),
        held by the project's own row comparator_weight.
+
+3 Findings of the review of first light and of the revised plan
+================================================================
+
+The landed first light was run at held-back cases, and the revised plan was
+reviewed once more. Each finding below names its failing case, its severity,
+the fix in the design and the run that covers it. Figures of the covers are
+those of the CI run named in the README, and the rows still missed are listed
+in signoff/pending with their best figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R16
+     - One poly Rz left excess phase: f0 9.87 MHz at the Q setting of 1 and
+       9.53 MHz at the setting of 2 (tt, code 27), Q 1.17 at ff_hot.
+     - serious
+     - Separate leads for C1 and C2, each a pfet_01v8_lvt in triode gated
+       from a diode at vcm at a quarter of a side current, so the lead
+       follows the mirror delays over code and corner; OTA2's unselected
+       diode units keep their gates on the line and steer their current to
+       vss, so the line load does not move with q_sel.
+     - ``qspread`` bench (project row f0_q_spread, codes 16 and 48, every
+       setting and corner), ``ota`` bench (tau2 at every setting), Q and f0
+       rows.
+   * - R17
+     - The replica's reading moved with the corner (+0.3% at tt to +8.6% at
+       ff_hot at code 32), and a Cr trim centres one corner only.
+     - serious
+     - Cr and Cr2 equal C1 in units, the replica OTAs are twins of OTA1 and
+       OTA3, the switches are lvt, the replica range sits at 0.6 to 1.2 V,
+       and the fixed part of the error is taken up by the calibration input.
+     - ``replica`` bench: the core's fitted f0 against the replica's reading
+       at the code reached, both in one run (project row replica_tracking,
+       every corner).
+   * - R18
+     - Mirror mismatch: 8.70 to 10.67 MHz over 30 samples, pfet_01v8_lvt
+       mirrors of W*L near 1 um2.
+     - serious
+     - Matched OTA folded onto one nfet_01v8 mirror with no PMOS ratio in
+       its gain; tails of W*L 48 um2 a unit.
+     - f0_calibrated with six samples at every corner; ``replica`` bench
+       with samples.
+   * - R19
+     - Noise 2.4 to 2.9 times the limit, one OTA3 pair device 18 nA of 53 nA.
+     - serious
+     - Per-source table kept; the fold sources and the class-A taps add to
+       it, which the order of priority accepts (f0 first).
+     - ``noise`` bench with the per-source table; dynamic_range row, listed.
+   * - R20
+     - THD 2.45% at ff_cold, code 17, 3.4 uA a side.
+     - serious
+     - Base leg of 5 LSB with a larger LSB, so the lowest code reached
+       carries near 6 uA a side.
+     - ``thd`` bench at every corner.
+   * - R21
+     - The f0 and Q fit fails at Q = 0.5 (rms residual 2.04%).
+     - serious
+     - 1/H fitted as the pair times a correction factor in one linear step,
+       f0 and Q from the two roots nearest the origin, with checks that
+       reject a lone real root below the pair and any root within three
+       times it.
+     - tests/test_acfit.py at Q = 0.5 and 2 with known delays and three
+       cases that must fail; ``qspread`` bench at every setting.
+   * - R22
+     - Project rows for R1 and R4 gated nothing.
+     - moderate
+     - replica_tracking and leg_output_resistance are binding; the zero-input
+       figure stays printed with its reason (charge sharing at the swap).
+     - ``replica`` and ``leg`` benches.
+   * - R23
+     - Notch 22 dB deep and |ap| of 1.10 at f0.
+     - moderate
+     - Follows R16 and the tap fix, under which lp and hp match in gain and
+       delay.
+     - ``loop`` bench (allpass_phase); filter responses in the datasheet.
+   * - R24
+     - Run time: one loop run 306 s, CI 36 to 40 minutes.
+     - moderate
+     - Targets of the plan; figures in the closing note.
+     - Wall and CPU time of .ci/run.
+   * - R25
+     - Crossings not run.
+     - moderate
+     - ``make crossings`` with its own configuration.
+     - Crossings document, with every block's figures.
+   * - R26
+     - Matching, speed and noise cannot all be bought by sizing.
+     - serious
+     - Matched devices are nfet_01v8, the cell that sets f0 has two gates on
+       its mirror line, and the fast cell that sets only Q is small.
+     - ``ota`` bench (tau1, tau3), f0_calibrated with samples.
+   * - R27
+     - The noise target is below the floor of the first plan.
+     - serious
+     - Order of priority: f0, then Q and THD, then dynamic range.
+     - dynamic_range row, listed with its best figure and attempts.
+   * - R28
+     - The steering rule broke the span at a base of 18 LSB.
+     - serious
+     - Base of 5 LSB, pair at gm/ID near 14.
+     - ``span`` bench at every corner.
+   * - R29
+     - vcm at 1.0 V starves the PMOS half of the legs at 1.7 V.
+     - serious
+     - vcm kept at 1.0 V with the replica range at 0.6 to 1.2 V, fold
+       sources and vcp sized for 1.7 V at ss_hot and code 63, comparator
+       weight checked at the new levels.
+     - ``leg`` bench (vcm +- 0.15 V and the replica range), ``span`` bench,
+       comparator_weight row.
+   * - R30
+     - The Q formula lacked its denominator.
+     - moderate
+     - Full first-order form used in the design notes.
+     - Q row at every corner.
+   * - R31
+     - A triode lead gated from the mirror line is off.
+     - moderate
+     - The leads have their own diode referred to vcm.
+     - Q and f0 rows; ``replica`` bench.
+   * - R32
+     - Compression nearly filled the replica budget.
+     - moderate
+     - The compression enters the replica's reading, which is compared with
+       the core's fitted f0 at the code reached.
+     - ``replica`` bench.
+   * - R33
+     - The f0 budget had no room for the other Q settings.
+     - moderate
+     - f0 and Q rows at the setting of 1, the others held by f0_q_spread.
+     - ``qspread`` bench.
+   * - R34
+     - The Q-spread bench ran at one code.
+     - moderate
+     - Codes 16 and 48.
+     - ``qspread`` bench.
+   * - R35
+     - Ten settle clocks are shorter than the DAC line's 243 ns.
+     - moderate
+     - Ten kept while the loop converges; up to 15 fit within 4 us.
+     - ``loop`` bench (cal_time_us and the code reached at every corner).

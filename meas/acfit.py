@@ -201,41 +201,60 @@ def allpass_phase(frequency, allpass, at):
     fraction = math.log(at / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
     phase = phase0 + fraction * step
 
-    # Adding 0.0 turns -0.0 into 0.0 for printing
-    return -((-phase) % 360.0) + 0.0
+    # A phase a hair below zero wraps to exactly 360 in floating point, which
+    # is folded back to 0; adding 0.0 turns -0.0 into 0.0 for printing
+    wrapped = (-phase) % 360.0
+    return -(wrapped if wrapped < 360.0 else 0.0) + 0.0
 
 
 # ============================================================================
 # Measurement
 # ============================================================================
 
-def input_current(outputs):
-    # lp + bp + hp is the input current times the common input pole
-    common = outputs["lp"] + outputs["bp"] + outputs["hp"]
+def nonzero(name, common):
     if np.any(np.abs(common) <= 1e-9 * np.max(np.abs(common))):
-        raise MeasError("lp + bp + hp vanishes in the sweep")
+        raise MeasError(f"{name} vanishes in the sweep")
     return common
 
 
-def fit(frequency, outputs):
-    """Fitted f0 and Q of lp/(lp + bp + hp), starting from the |hp| = |lp| crossing."""
+def input_current(outputs):
+    """2 bs - ap: the input copies of the follower alone, times the common input pole.
+
+    bs = Iin - bp and ap = Iin - 2 bp, so the band-pass terms cancel and
+    only OTA2's leg mismatch is left, which moves the s term (Q) alone. The
+    sum lp + bp + hp also holds OTA3's lp and hp copies, whose gain mismatch
+    lands on the constant term and moves the fitted f0 by half of it.
+    """
+    return nonzero("2 bs - ap", 2.0 * outputs["bs"] - outputs["ap"])
+
+
+def output_sum(outputs):
+    return nonzero("lp + bp + hp", outputs["lp"] + outputs["bp"] + outputs["hp"])
+
+
+def fit(frequency, outputs, common=None):
+    """Fitted f0 and Q of lp/(2 bs - ap), starting from the |hp| = |lp| crossing."""
+    common = input_current(outputs) if common is None else common
     start = ratio_crossing(frequency, outputs["lp"], outputs["hp"])
-    f0, q, _ = fit_biquad(frequency, outputs["lp"] / input_current(outputs), start)
+    f0, q, _ = fit_biquad(frequency, outputs["lp"] / common, start)
     return f0, q
 
 
 def measure(frequency, outputs):
     lp, bp, hp, ap = (outputs[name] for name in ("lp", "bp", "hp", "ap"))
     f0, q = fit(frequency, outputs)
+    f0_sum, q_sum = fit(frequency, outputs, output_sum(outputs))
     f0_ratio = ratio_crossing(frequency, lp, hp)
 
     return {
         "f0_mhz":       f0 / 1e6,
         "q_bp":         float(q),
+        "f0_sum_mhz":   f0_sum / 1e6,
+        "q_sum":        float(q_sum),
         "f0_ratio_mhz": f0_ratio / 1e6,
         "q_ratio":      ratio_q(frequency, lp, bp, f0_ratio),
         "q_3db":        float(q_3db(frequency, bp)),
-        "ap_phase_deg": allpass_phase(frequency, ap / input_current(outputs), f0),
+        "ap_phase_deg": allpass_phase(frequency, ap / output_sum(outputs), f0),
     }
 
 

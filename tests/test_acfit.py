@@ -243,10 +243,15 @@ def test_flipped_bandpass_rejected():
 def test_flipped_allpass_not_180():
     frequency = sweep()
     outputs = biquad(frequency, 10e6, 1.0)
-    outputs["ap"] = -outputs["ap"]
-    phase = acfit.measure(frequency, outputs)["ap_phase_deg"]
+    flipped = -outputs["ap"]
+    phase = acfit.allpass_phase(frequency, flipped / acfit.output_sum(outputs), 10e6)
     assert -360.0 < phase <= 0.0
     assert abs(phase + 180.0) > 90.0
+
+    # the flipped all-pass also spoils the input copy 2 bs - ap, so the fit stops
+    outputs["ap"] = flipped
+    with pytest.raises(MeasError):
+        acfit.measure(frequency, outputs)
 
 
 # ============================================================================
@@ -317,7 +322,8 @@ def test_command_line(write_ac, capsys):
     assert acfit.main([str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == [
-        "f0_mhz", "q_bp", "f0_ratio_mhz", "q_ratio", "q_3db", "ap_phase_deg"]
+        "f0_mhz", "q_bp", "f0_sum_mhz", "q_sum", "f0_ratio_mhz", "q_ratio", "q_3db",
+        "ap_phase_deg"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(10.0, rel=0.005)
 
 
@@ -326,3 +332,28 @@ def test_command_line_failure(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "error" in captured.err
+
+
+# ============================================================================
+# Output copy mismatch
+# ============================================================================
+
+def test_tap_mismatch_leaves_f0(write_ac):
+    """A 5% gain error between OTA3's lp and hp copies must not move the fitted f0."""
+    frequency = np.logspace(6, 8, 161)
+    outputs = biquad(frequency, 10e6, 1.0)
+    lowpass = outputs["lp"]
+    outputs["lp"] = lowpass * 1.05
+    outputs["hp"] = outputs["hp"] + 0.05 * lowpass
+    figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
+    assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
+    assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
+    assert abs(figures["f0_sum_mhz"] / 10.0 - 1.0) > 0.015
+
+
+def test_vanishing_input_copy_fails(write_ac):
+    frequency = np.logspace(6, 8, 161)
+    outputs = biquad(frequency, 10e6, 1.0)
+    outputs["ap"] = 2.0 * outputs["bs"]
+    with pytest.raises(MeasError, match="2 bs - ap vanishes"):
+        acfit.measure_file(write_ac(frequency, vectors(outputs)))

@@ -21,18 +21,18 @@ HEAD = """\
 * ============================================================================
 * LSB unit
 * ============================================================================
-* L=5.8 gives 0.43 uA from a 5 uA diode unit of W=4 L=2; the long device keeps
+* L=4.6 gives 0.54 uA from a 5 uA diode unit of W=4 L=2; the long device keeps
 * the ratio insensitive to the switch drop.
 .subckt bias_dac_unit vdd vss out gate vbn
 xsw out gate mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmir mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_dac_unit
 
 * half-LSB unit: two LSB mirrors in series, twice the length
 .subckt bias_dac_half vdd vss out gate vbn
 xsw out gate mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmir1 mid vbn low vss sky130_fd_pr__nfet_01v8 w=1 l=5.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmir2 low vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir1 mid vbn low vss sky130_fd_pr__nfet_01v8 w=1 l=4.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir2 low vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_dac_half
 
 .subckt bias_dac vdd vss ibias code5 code4 code3 code2 code1 code0 half vtail vfold vcp vcn
@@ -64,8 +64,8 @@ xtail2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48
 * source carries one tail current
 xfsnk1 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xfsnk2 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfdio1 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfdio2 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfdio1 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xfdio2 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ============================================================================
 * Cascode gates
@@ -78,7 +78,7 @@ xcndio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 p
 * half copy out of the PMOS cascode diode, a fifth of the leg cascode W/L at
 * twice its current, with margin for the cascode's body effect
 xcpsnk vcp vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcpdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xcpdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .ends bias_dac
 """

@@ -29,11 +29,12 @@ LEGS = [
 # C1, C2, Cr and Cr2 are drawn from one array of equal MIM units, so every
 # ratio between them is a unit count
 CAP_UNIT_UM = 6.2
-CAP_UNITS = {"c1": ("c1top", 23), "c2": ("c2top", 23), "cr": ("cr", 23), "cr2": ("cr2", 23)}
+CAP_UNITS = {"c1": ("c1top", 21), "c2": ("c2top", 21), "cr": ("cr", 21), "cr2": ("cr2", 21)}
 
-# phase-lead resistors in series with C1 and C2, res_high_po bars: name,
-# node, capacitor node, W, L
-RZ = {"rz1": ("v1", "c1top", 2.0, 2.5), "rz2": ("v2", "c2top", 1.0, 3.4)}
+# Phase leads in series with C1 and C2: PMOS in triode, gated from a diode
+# at vcm that carries a quarter of a side current, so each lead follows 1/gm
+# of the mirrors over code and corner. Name, node, capacitor node, W, L.
+LEADS = {"rz1": ("v1", "c1top", 31.0, 0.35), "rz2": ("v2", "c2top", 16.8, 0.35)}
 
 OTA_FAST_HELD = "vdd vss vss vdd vss vdd"
 OTA_FAST_SELECT = "sb sbb sc scb sd sdb"
@@ -85,9 +86,25 @@ def capacitor_lines(names):
     return lines
 
 
-def resistor_lines():
-    return [f"x{name} {a} {b} vss sky130_fd_pr__res_high_po w={w:g} l={length:g}\n"
-            for name, (a, b, w, length) in RZ.items()]
+def mos(name, drain, gate, source, body, model, width, length):
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} "
+            f"l={length:g} nf=1 ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}\n")
+
+
+def lead_lines():
+    lines = [
+        "* lead gate: vcm less the Vsg of a diode at a quarter of a side current,\n"
+        "* held by four MIM units against the signal that the leads couple in\n",
+        mos("xzd", "vzg", "vzg", "vcm", "vdd", "pfet_01v8_lvt", 1.0, 1.0),
+        mos("xzs", "vzg", "vtail", "vss", "vss", "nfet_01v8", 3.0, 4.0),
+    ]
+    lines += [f"xzc_{unit} vzg vss sky130_fd_pr__cap_mim_m3_1 w={CAP_UNIT_UM:g} l={CAP_UNIT_UM:g}\n"
+              for unit in range(4)]
+    for name, (node, plate, width, length) in LEADS.items():
+        lines.append(mos(f"x{name}", plate, "vzg", node, "vdd", "pfet_01v8_lvt", width, length))
+    return lines
 
 
 REPLICA = """\
@@ -136,24 +153,6 @@ xsmp2 cr2 cr2_s sample sample_b vdd vss tgate
 xpre2 vrst cr2_s sample_b sample vdd vss tgate
 """
 
-WIRE_LOADS = """\
-* until the core is drawn: 10 fF on each integrating node, 5 fF on each
-* output, 3 fF on each mirror gate line
-cw_iin iin vss 5f
-cw_v1 v1 vss 10f
-cw_v2 v2 vss 10f
-cw_lp lp vss 5f
-cw_bp bp vss 5f
-cw_hp hp vss 5f
-cw_bs bs vss 5f
-cw_ap ap vss 5f
-cw_cr cr vss 10f
-cw_cr2 cr2 vss 10f
-cw_crs cr_s vss 5f
-cw_cr2s cr2_s vss 5f
-"""
-
-
 def main():
     lines = [
         "* " + "-" * 76 + "\n",
@@ -169,9 +168,9 @@ def main():
     lines.append(rule("Biquad OTAs"))
     lines += ota_lines()
     lines.append(rule("Integrating capacitors"))
-    lines.append(f"* {CAP_UNITS['c1'][1]} units of {CAP_UNIT_UM:g} um square each, 1.85 pF, "
+    lines.append(f"* {CAP_UNITS['c1'][1]} units of {CAP_UNIT_UM:g} um square each, 1.69 pF, "
                  "so that gm/C sits at 10 MHz\n* near code 32\n")
-    lines += resistor_lines()
+    lines += lead_lines()
     lines += capacitor_lines(("c1", "c2"))
     lines.append(rule("Output legs"))
     lines += leg_lines()
@@ -180,13 +179,6 @@ def main():
     lines.append("\n* Cr and Cr2 equal C1 in units; the calibration input level takes up the\n"
                  "* fixed part of the replica's error against the core\n")
     lines += capacitor_lines(("cr", "cr2"))
-    lines.append(rule("Estimated wire loads"))
-    lines.append(WIRE_LOADS)
-    for line in ("pa", "pb", "na", "nb"):
-        for ota in ("in", "2"):
-            lines.append(f"cw_{line}_{ota} {line}_{ota} vss 3f\n")
-    for ota in ("1", "3", "rp", "rn"):
-        lines.append(f"cw_na_{ota} na_{ota} vss 3f\n")
     lines.append("\n.ends core\n")
     with open(OUT, "w") as handle:
         handle.write("".join(lines))

@@ -12,7 +12,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "cells/ota_core_fast.spice"
 # ============================================================================
 
 # PMOS diode units: name, width, select line (None: always in the diode)
-UNITS = [("a", 1.5, None), ("b", 1.5, "sb"), ("c", 0.63, "sc"), ("d", 1.5, "sd"), ("e", 1.5, "sd")]
+UNITS = [("a", 2.5, None), ("b", 2.5, "sb"), ("c", 1.05, "sc"), ("d", 2.5, "sd"), ("e", 2.5, "sd")]
 UNIT_L = 0.35
 CASCODE_L = 1.0
 
@@ -40,10 +40,10 @@ HEAD = """\
 * with q_sel and neither does the delay.
 *
 *   q_sel  units in the diode  diode W  k     Q
-*   00     A                   1.5      2.0   0.5
-*   01     A C                 2.13     1.41  0.71
-*   10     A B                 3        1.0   1.0
-*   11     A B D E             6        0.5   2.0
+*   00     A                   2.5      2.0   0.5
+*   01     A C                 3.55     1.41  0.71
+*   10     A B                 5        1.0   1.0
+*   11     A B D E             10       0.5   2.0
 
 .subckt ota_core_fast vdd vss inp inn vtail vcp vcn pa pb na nb sb sbb sc scb sd sdb
 
@@ -110,9 +110,9 @@ def switch_lines():
 def feeder_lines():
     lines = [FEEDERS]
     for side, other in (("a", "b"), ("b", "a")):
-        lines.append(mos(f"xf{side}1", f"f{side}", f"p{side}", "vdd", "vdd", PMOS, 1.5, UNIT_L))
-        lines.append(mos(f"xf{side}1b", f"f{side}", f"p{side}", "vdd", "vdd", PMOS, 1.5, UNIT_L))
-        lines.append(mos(f"xf{side}2", f"n{side}", "vcp", f"f{side}", "vdd", PMOS, 6.0, CASCODE_L))
+        lines.append(mos(f"xf{side}1", f"f{side}", f"p{side}", "vdd", "vdd", PMOS, 2.5, UNIT_L))
+        lines.append(mos(f"xf{side}1b", f"f{side}", f"p{side}", "vdd", "vdd", PMOS, 2.5, UNIT_L))
+        lines.append(mos(f"xf{side}2", f"n{side}", "vcp", f"f{side}", "vdd", PMOS, 10.0, CASCODE_L))
     lines.append("* NMOS diodes equal to the leg NMOS\n")
     for side in ("a", "b"):
         lines.append(mos(f"xn{side}2", f"n{side}", "vcn", f"j{side}", "vss", NMOS, 2.0, CASCODE_L))
