@@ -57,8 +57,116 @@ The comparator offset has no samples here, so the
 row holds the systematic offset to the specification's 2 mV on either side.
 ``make crossings`` runs the configuration. It is not part of CI.
 
-2 Run
-=====
+2 Run on the present cells
+==========================
+
+The results below come from one run on 25 December 2026 at 07:41 UTC on the
+cells of commit f13827e (the folded matched OTA, the steered fast cell, the
+tracking phase leads and the core of 21 MIM units a capacitor),
+
+``signoff run crossings/crossings.toml -j 3``
+
+which took 124 s of spec time and ended in SIGNOFF FAIL on gm_span_high and
+on replica_tracking. The core was simulated as its schematic (transistor
+netlists with junction areas, no wire loads), since the crossings
+configuration gives it no layout key. Nothing here is extracted.
+
+3 Rows on the present cells
+===========================
+
+The following table gives each row at each crossing. A row is met unless it
+is marked missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 15 15 15 15
+
+   * - Row
+     - Limit
+     - ss_cold_rc_typ
+     - ff_hot_1v7
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - gm_span_low
+     - at most 0.65
+     - 0.198
+     - 0.229
+     - 0.218
+     - 0.214
+   * - gm_span_high
+     - at least 1.35
+     - 1.472
+     - 1.336 (missed)
+     - 1.374
+     - 1.424
+   * - loop_stability (deg)
+     - at least 60
+     - 76.3
+     - 69.6
+     - 74.5
+     - 74.1
+   * - comparator_offset (mV)
+     - -2 to 2
+     - 0.00
+     - 0.10
+     - 0.05
+     - 0.05
+   * - comparator_weight
+     - 0.95 to 1.05
+     - 1.00
+     - 0.98
+     - 0.99
+     - 0.98
+   * - leg_output_resistance (Mohm)
+     - at least 5
+     - 1.37 (missed)
+     - 0.17 (missed)
+     - 0.37 (missed)
+     - 1.51 (missed)
+   * - replica_tracking (%)
+     - -0.4 to 0.4
+     - -4.26 (missed)
+     - no fit (missed)
+     - -4.20 (missed)
+     - -0.95 (missed)
+   * - code reached by the replica bench
+     - reported
+     - 26
+     - 14
+     - 18
+     - 25
+   * - tau1, code 32 (ns)
+     - reported
+     - 1.76
+     - 1.65
+     - 1.77
+     - 1.48
+   * - tau3, code 32 (ns)
+     - reported
+     - 2.20
+     - 2.15
+     - 2.27
+     - 1.89
+   * - tau2 at Q of 1, code 32 (ns)
+     - reported
+     - 1.30
+     - 1.81
+     - 1.45
+     - 1.66
+
+At ff_hot_1v7 the replica bench reaches code 14, where the mirror lines are
+slow enough to put another root of the low-pass ratio at 27.8 MHz, within
+three times the pair at 9.6 MHz, so the fit stops. The same crossing leaves
+gm(63)/gm(32) at 1.336, because the fold cascode of the folded output has the
+least room at 1.7 V with the fast devices' high current at code 63. Both are
+listed under corner_crossings in signoff/pending. The tracking offset of
+about -4% at the slow crossings is the fixed part that the calibration input
+takes up at the locked corners; its spread (-0.95 to -4.26%) is larger than
+at the locked corners because these crossings pair slow devices with typical
+or low passives.
+
+4 First light
+=============
 
 The results below come from one run on 25 December 2026 at 06:13 UTC,
 
@@ -74,8 +182,8 @@ left out and was not run. Every figure comes from the schematic (transistor
 netlists with junction areas and estimated wire loads). Nothing is drawn or
 extracted.
 
-3 Rows
-======
+4.1 Rows
+--------
 
 The following table gives each row at each crossing. A row is met unless it is
 marked missed. Stretch rows gate nothing.
@@ -182,8 +290,8 @@ the following table, in ns.
      - 1.99
      - 1.50
 
-4 Other figures
-===============
+4.2 Other figures
+-----------------
 
 The benches print more figures than their rows judge. The following table
 gives those that show how far each block is from its limits.
@@ -233,8 +341,8 @@ gives those that show how far each block is from its limits.
      - 11.62
      - 10.94
 
-5 Findings
-==========
+4.3 Findings
+------------
 
 gm_span_high misses at ff_hot_1v7 by 0.003. At code 63 the positive leg of
 the span bench, held at 1.3 V, reads 113 uS against 119 uS for the negative
@@ -250,5 +358,5 @@ crossing, as they do at the locked corners, and are worst at ff_hot_1v7
 The OTA2 delay at code 32 moves with q_sel by 1.4 to 2.2 ns over the
 crossings, far beyond the 0.12 ns that the excess-phase budget allows
 (Llanotune architecture, section 5.1), so one Rz1 cannot match every Q
-setting. These figures belong to the first-light cells. The redesigned cells
-must be run again with ``make crossings`` once they are committed.
+setting. These figures belong to the first-light cells; the present cells
+are in sections 2 and 3.

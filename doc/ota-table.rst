@@ -61,102 +61,300 @@ q_sel0, each with its complement).
 3 Runs
 ======
 
-The tables below come from the schematic (transistor netlists with junction
-areas and the core's estimated wire loads on the gate lines). Nothing is
-drawn or extracted. The runs were made on 25 December 2026 at 06:27 UTC, one
-for each corner, by
+Every figure below comes from the schematic (transistor netlists with junction
+areas). The OTAs are not drawn as separate cells, so no figure here is
+extracted. Each run is one corner of
 
-``signoff sim CONFIG ota --corner C --samples 0 -j 1 --out build/ota/C``
+``signoff sim signoff/llanotune.toml ota --corner C --samples 0 -j 1 --out build/ota/C``
 
-with C in tt, ss_cold, ss_hot, ff_cold and ff_hot. CONFIG was a copy of the
-sign-off configuration with the ota testbench added as a bench, and the
-cells were the working schematic of that time, with the folded ota_core and
-the ota_tap copies of OTA3, before they were committed. All five runs read
-the same netlist (cells.spice of MD5 sum ceec0785). Each run took about 10 s
-on one thread.
+with C in tt, ss_cold, ss_hot, ff_cold and ff_hot, about 10 s on one thread.
+The first-light figures were run on 25 December 2026 on the cells of commit
+bed7360, with the testbench wired to their ports. The present figures were run
+on 25 December 2026 at 07:40 UTC on the cells of commit f13827e, whose ota_core
+is the folded cell with one NMOS mirror, ota_core_fast has steered diode units,
+and OTA3 carries its lp and hp taps.
 
-4 Transconductance
-==================
+OTA3 reads the same gm as OTA1 at every point of both sets, so it is not
+repeated. tau1 and tau3 differ because OTA3's side-a line also feeds its taps.
 
-The following table gives gm in uS at each corner. OTA1 and OTA3 are the same
-cell on the same tail line, so their gm is equal.
+4 First light
+=============
 
-   ================  =======  =======  =======  =======  =======
-   Figure                 tt  ss_cold   ss_hot  ff_cold   ff_hot
-   ================  =======  =======  =======  =======  =======
-   gm1_code0_us         25.2     22.0     23.4     26.7     27.6
-   gm1_code16_us        79.4     71.7     73.8     85.7     85.5
-   gm1_code32_us       116.9    108.6    107.6    128.9    124.2
-   gm1_code48_us       145.4    137.6    132.1    162.6    152.6
-   gm1_code63_us       166.6    160.0    148.7    188.6    172.9
-   gm3_code0_us         25.2     22.0     23.4     26.7     27.6
-   gm3_code16_us        79.4     71.7     73.8     85.7     85.5
-   gm3_code32_us       116.9    108.6    107.6    128.9    124.2
-   gm3_code48_us       145.4    137.6    132.1    162.6    152.6
-   gm3_code63_us       166.6    160.0    148.7    188.6    172.9
-   gm2_q0_code0_us      43.3     38.5     42.8     40.9     43.2
-   gm2_q0_code16_us    145.2    135.8    137.6    153.7    143.7
-   gm2_q0_code32_us    216.7    208.1    201.2    236.1    211.7
-   gm2_q0_code48_us    270.9    264.8    246.6    300.9    262.1
-   gm2_q0_code63_us    311.2    308.2    276.5    351.0    298.6
-   gm2_q1_code0_us      30.7     26.7     30.1     31.2     30.8
-   gm2_q1_code16_us    104.4     95.7     98.9    112.5    105.6
-   gm2_q1_code32_us    156.5    148.0    145.7    172.7    157.3
-   gm2_q1_code48_us    196.1    189.3    179.7    219.8    196.1
-   gm2_q1_code63_us    225.7    221.2    203.6    256.1    224.9
-   gm2_q2_code0_us      23.8     20.6     22.7     24.5     23.8
-   gm2_q2_code16_us     77.4     70.7     72.3     83.4     80.2
-   gm2_q2_code32_us    114.6    107.7    105.6    126.5    119.2
-   gm2_q2_code48_us    142.7    136.6    129.8    160.1    148.5
-   gm2_q2_code63_us    163.7    158.9    147.3    185.9    170.3
-   gm2_q3_code0_us      12.3     10.6     11.5     12.9     12.8
-   gm2_q3_code16_us     39.2     35.8     36.3     42.6     43.5
-   gm2_q3_code32_us     57.6     54.4     52.8     64.2     64.3
-   gm2_q3_code48_us     71.5     68.9     65.2     80.9     79.7
-   gm2_q3_code63_us     81.9     80.1     74.4     93.6     90.9
-   ================  =======  =======  =======  =======  =======
+The following table gives gm at first light.
 
-5 Effective delay
-=================
+.. list-table::
+   :header-rows: 1
 
-The following table gives tau in ns at each corner.
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gm1, code 0 (uS)
+     - 35.0
+     - 30.6
+     - 32.0
+     - 38.1
+     - 37.8
+   * - gm1, code 16 (uS)
+     - 62.5
+     - 56.5
+     - 57.3
+     - 68.6
+     - 66.4
+   * - gm1, code 32 (uS)
+     - 84.2
+     - 77.9
+     - 77.0
+     - 93.6
+     - 88.7
+   * - gm1, code 48 (uS)
+     - 102.2
+     - 96.0
+     - 93.0
+     - 114.6
+     - 107.0
+   * - gm1, code 63 (uS)
+     - 116.6
+     - 110.7
+     - 105.6
+     - 131.7
+     - 121.5
+   * - gm2 at Q of 1, code 0 (uS)
+     - 31.8
+     - 28.3
+     - 29.2
+     - 34.7
+     - 33.9
+   * - gm2 at Q of 1, code 32 (uS)
+     - 80.8
+     - 74.2
+     - 73.8
+     - 89.6
+     - 85.9
+   * - gm2 at Q of 1, code 63 (uS)
+     - 113.1
+     - 105.8
+     - 102.5
+     - 126.9
+     - 120.0
 
-   =================  =======  =======  =======  =======  =======
-   Figure                  tt  ss_cold   ss_hot  ff_cold   ff_hot
-   =================  =======  =======  =======  =======  =======
-   tau1_code16_ns        1.97     1.99     2.10     1.82     2.03
-   tau1_code32_ns        1.47     1.44     1.64     1.31     1.53
-   tau1_code48_ns        1.25     1.20     1.48     1.08     1.31
-   tau3_code16_ns        3.76     3.75     3.95     3.53     3.91
-   tau3_code32_ns        2.91     2.83     3.18     2.63     3.03
-   tau3_code48_ns        2.49     2.39     2.84     2.19     2.61
-   tau2_q0_code16_ns     3.39     2.94     2.95     4.20     3.83
-   tau2_q0_code32_ns     2.33     2.06     2.11     2.68     2.58
-   tau2_q0_code48_ns     1.84     1.65     1.71     2.04     2.03
-   tau2_q1_code16_ns     2.09     1.89     2.01     2.25     2.48
-   tau2_q1_code32_ns     1.50     1.36     1.49     1.56     1.81
-   tau2_q1_code48_ns     1.24     1.11     1.25     1.26     1.50
-   tau2_q2_code16_ns     1.64     1.53     1.68     1.66     2.21
-   tau2_q2_code32_ns     1.20     1.09     1.28     1.17     1.71
-   tau2_q2_code48_ns     1.02     0.90     1.11     0.96     1.47
-   tau2_q3_code16_ns     1.46     1.36     1.76     1.28     2.84
-   tau2_q3_code32_ns     1.13     0.92     1.51     0.90     2.19
-   tau2_q3_code48_ns     1.04     0.73     1.46     0.76     1.88
-   =================  =======  =======  =======  =======  =======
+The following table gives the effective delays at first light.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - tau1, code 16 (ns)
+     - 1.45
+     - 1.36
+     - 1.50
+     - 1.38
+     - 1.74
+   * - tau1, code 32 (ns)
+     - 1.11
+     - 1.03
+     - 1.17
+     - 1.03
+     - 1.42
+   * - tau1, code 48 (ns)
+     - 0.93
+     - 0.86
+     - 1.00
+     - 0.86
+     - 1.27
+   * - tau3, code 16 (ns)
+     - 1.81
+     - 1.68
+     - 1.86
+     - 1.73
+     - 2.14
+   * - tau3, code 32 (ns)
+     - 1.39
+     - 1.27
+     - 1.45
+     - 1.30
+     - 1.73
+   * - tau3, code 48 (ns)
+     - 1.17
+     - 1.07
+     - 1.24
+     - 1.09
+     - 1.53
+   * - tau2, q_sel 00, code 32 (ns)
+     - 3.52
+     - 2.84
+     - 3.38
+     - 3.69
+     - 4.85
+   * - tau2, q_sel 01, code 32 (ns)
+     - 2.43
+     - 1.37
+     - 2.65
+     - 2.35
+     - 3.87
+   * - tau2, q_sel 10, code 32 (ns)
+     - 1.96
+     - 0.69
+     - 2.26
+     - 1.80
+     - 3.27
+   * - tau2, q_sel 11, code 32 (ns)
+     - 1.72
+     - 0.88
+     - 1.99
+     - 1.50
+     - 3.24
+
+5 Present cells
+===============
+
+The following table gives gm of the present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gm1, code 0 (uS)
+     - 28.8
+     - 23.9
+     - 26.9
+     - 30.0
+     - 32.3
+   * - gm1, code 16 (uS)
+     - 89.4
+     - 78.2
+     - 83.6
+     - 95.8
+     - 97.8
+   * - gm1, code 32 (uS)
+     - 130.0
+     - 118.0
+     - 120.1
+     - 142.6
+     - 139.5
+   * - gm1, code 48 (uS)
+     - 160.1
+     - 149.0
+     - 146.2
+     - 178.5
+     - 169.3
+   * - gm1, code 63 (uS)
+     - 182.3
+     - 172.5
+     - 163.3
+     - 205.7
+     - 190.2
+   * - gm2 at Q of 1, code 0 (uS)
+     - 27.1
+     - 21.7
+     - 24.9
+     - 28.8
+     - 28.0
+   * - gm2 at Q of 1, code 32 (uS)
+     - 129.8
+     - 117.4
+     - 117.9
+     - 146.4
+     - 131.5
+   * - gm2 at Q of 1, code 63 (uS)
+     - 182.9
+     - 172.2
+     - 163.1
+     - 210.9
+     - 182.0
+
+The following table gives the effective delays of the present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - tau1, code 16 (ns)
+     - 2.25
+     - 2.61
+     - 2.37
+     - 2.14
+     - 2.15
+   * - tau1, code 32 (ns)
+     - 1.61
+     - 1.76
+     - 1.77
+     - 1.47
+     - 1.59
+   * - tau1, code 48 (ns)
+     - 1.34
+     - 1.40
+     - 1.54
+     - 1.19
+     - 1.35
+   * - tau3, code 16 (ns)
+     - 2.82
+     - 3.18
+     - 2.98
+     - 2.69
+     - 2.76
+   * - tau3, code 32 (ns)
+     - 2.07
+     - 2.21
+     - 2.28
+     - 1.89
+     - 2.07
+   * - tau3, code 48 (ns)
+     - 1.73
+     - 1.78
+     - 1.99
+     - 1.53
+     - 1.77
+   * - tau2, q_sel 00, code 32 (ns)
+     - 5.75
+     - 6.15
+     - 4.97
+     - 7.05
+     - 5.46
+   * - tau2, q_sel 01, code 32 (ns)
+     - 2.54
+     - 2.51
+     - 2.34
+     - 2.91
+     - 2.55
+   * - tau2, q_sel 10, code 32 (ns)
+     - 1.54
+     - 1.30
+     - 1.46
+     - 1.66
+     - 1.79
+   * - tau2, q_sel 11, code 32 (ns)
+     - 0.99
+     - 0.87
+     - 1.10
+     - 0.93
+     - 2.04
 
 6 Against the budgets
 =====================
 
-The excess-phase budget (Llanotune architecture, section 5.1) asks for
-tau1 + tau3 near 3 ns or less. At code 32 the sum is 4.38 ns at tt and spans
-3.94 ns (ff_cold) to 4.81 ns (ss_hot). The same budget holds tau2 to within
-0.06 ns of the lead of Rz1 at every Q setting, so tau2 may move by no more
-than 0.12 ns with q_sel. At code 32 it moves by 1.20 ns at tt and by 0.83 to
-1.78 ns over the corners. The ratio gm2/gm1 at a Q of 1, which sets 1/Q,
-reads 0.94 at code 0 and 0.98 at code 63 at tt, and 0.86 to 0.99 over the
-corners and codes, lowest at ff_hot and code 0.
-
-Against its gm at q_sel 10, OTA2 reads 1.89, 1.37 and 0.50 at q_sel 00, 01
-and 11 (tt, code 32), where the mirror ratio k gives 2, 1.41 and 0.5. Over
-the corners and codes these ratios read 1.67 to 1.94, 1.27 to 1.39 and 0.50
-to 0.54.
+At code 32 the present cells give tau1 + tau3 of 3.7 ns at tt and 3.4 to
+4.1 ns over the corners, against the plan's 3 ns or less, because the matched
+mirror was sized for 0.8% per device. tau2 at the Q setting of 1 spans 1.3 to
+1.8 ns over the corners and is taken up by the tracking phase lead on C1.
+tau2 still moves with q_sel by 4 to 5 ns between the settings of 0.5 and 2,
+against the plan's 0.12 ns: at the setting of 0.5 one diode unit carries the
+whole side current and the legs carry twice it. This is listed with the
+f0_q_spread row.
