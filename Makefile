@@ -41,13 +41,13 @@ gmid:
 # ============================================================================
 # Whole circuit at the typical corner
 # ============================================================================
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/llanotune.toml loop --corner tt --samples 0
 
 # ============================================================================
 # Crossings of the specification's ranges, outside CI
 # ============================================================================
-crossings: cosim
+crossings: cosim layout
 	signoff run crossings/crossings.toml -j 2
 
 # ============================================================================
@@ -61,7 +61,7 @@ test: cosim pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -232,25 +232,29 @@ def output_sum(outputs):
     return nonzero("lp + bp + hp", outputs["lp"] + outputs["bp"] + outputs["hp"])
 
 
-def fit(frequency, outputs, common=None):
-    """Fitted f0 and Q of lp/(2 bs - ap), starting from the |hp| = |lp| crossing."""
-    common = input_current(outputs) if common is None else common
+def fit(frequency, outputs):
+    """Fitted f0 and Q of bp/(2 bs - ap), starting from the |hp| = |lp| crossing.
+
+    bp comes from OTA2's fast legs, whose poles sit far above f0, while the lp
+    copy of the drawn core carries a pole of its own near 25 MHz at tt, which
+    a fit of lp would take for a third root. Dividing by s turns the
+    band-pass ratio into the low-pass form that fit_biquad takes, with the
+    same denominator.
+    """
     start = ratio_crossing(frequency, outputs["lp"], outputs["hp"])
-    f0, q, _ = fit_biquad(frequency, outputs["lp"] / common, start)
+    bandpass = outputs["bp"] / input_current(outputs)
+    f0, q, _ = fit_biquad(frequency, bandpass / (1j * frequency / start), start)
     return f0, q
 
 
 def measure(frequency, outputs):
     lp, bp, hp, ap = (outputs[name] for name in ("lp", "bp", "hp", "ap"))
     f0, q = fit(frequency, outputs)
-    f0_sum, q_sum = fit(frequency, outputs, output_sum(outputs))
     f0_ratio = ratio_crossing(frequency, lp, hp)
 
     return {
         "f0_mhz":       f0 / 1e6,
         "q_bp":         float(q),
-        "f0_sum_mhz":   f0_sum / 1e6,
-        "q_sum":        float(q_sum),
         "f0_ratio_mhz": f0_ratio / 1e6,
         "q_ratio":      ratio_q(frequency, lp, bp, f0_ratio),
         "q_3db":        float(q_3db(frequency, bp)),

@@ -212,8 +212,13 @@ def test_second_resonance_rejected(q):
     outputs = biquad(frequency, 10e6, q)
     common = outputs["lp"] + outputs["bp"] + outputs["hp"]
     x = 1j * frequency / 20e6
-    outputs["lp"] = outputs["lp"] / (1.0 + x + x * x)
+
+    # the resonance is the filter's, so it reaches every output
+    for name in ("lp", "bp"):
+        outputs[name] = outputs[name] / (1.0 + x + x * x)
     outputs["hp"] = common - outputs["bp"] - outputs["lp"]
+    outputs["bs"] = common - outputs["bp"]
+    outputs["ap"] = common - 2.0 * outputs["bp"]
     with pytest.raises(MeasError, match="another root"):
         acfit.measure(frequency, outputs)
 
@@ -222,8 +227,11 @@ def test_real_pole_in_band_rejected():
     frequency = sweep()
     outputs = biquad(frequency, 10e6, 1.0)
     common = outputs["lp"] + outputs["bp"] + outputs["hp"]
-    outputs["lp"] = outputs["lp"] / (1.0 + 1j * frequency / 5e6)
+    for name in ("lp", "bp"):
+        outputs[name] = outputs[name] / (1.0 + 1j * frequency / 5e6)
     outputs["hp"] = common - outputs["bp"] - outputs["lp"]
+    outputs["bs"] = common - outputs["bp"]
+    outputs["ap"] = common - 2.0 * outputs["bp"]
     with pytest.raises(MeasError, match="alone below"):
         acfit.measure(frequency, outputs)
 
@@ -322,8 +330,7 @@ def test_command_line(write_ac, capsys):
     assert acfit.main([str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == [
-        "f0_mhz", "q_bp", "f0_sum_mhz", "q_sum", "f0_ratio_mhz", "q_ratio", "q_3db",
-        "ap_phase_deg"]
+        "f0_mhz", "q_bp", "f0_ratio_mhz", "q_ratio", "q_3db", "ap_phase_deg"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(10.0, rel=0.005)
 
 
@@ -348,7 +355,18 @@ def test_tap_mismatch_leaves_f0(write_ac):
     figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
     assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
     assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
-    assert abs(figures["f0_sum_mhz"] / 10.0 - 1.0) > 0.015
+
+
+def test_slow_lowpass_copy_leaves_f0(write_ac):
+    """A real pole at 25 MHz in the lp copy alone must not move f0 or Q."""
+    frequency = np.logspace(6, 8, 161)
+    outputs = biquad(frequency, 10e6, 1.0)
+    lowpass = outputs["lp"]
+    outputs["lp"] = lowpass / (1.0 + 1j * frequency / 25e6)
+    outputs["hp"] = outputs["hp"] + lowpass - outputs["lp"]
+    figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
+    assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
+    assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
 
 
 def test_vanishing_input_copy_fails(write_ac):

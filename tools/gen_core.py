@@ -34,7 +34,7 @@ CAP_UNITS = {"c1": ("c1top", 21), "c2": ("c2top", 21), "cr": ("cr", 21), "cr2": 
 # Phase leads in series with C1 and C2: PMOS in triode, gated from a diode
 # at vcm that carries a quarter of a side current, so each lead follows 1/gm
 # of the mirrors over code and corner. Name, node, capacitor node, W, L.
-LEADS = {"rz1": ("v1", "c1top", 31.0, 0.35), "rz2": ("v2", "c2top", 16.8, 0.35)}
+LEADS = {"rz1": ("v1", "c1top", 26.0, 0.35), "rz2": ("v2", "c2top", 34.0, 0.35)}
 
 OTA_FAST_HELD = "vdd vss vss vdd vss vdd"
 OTA_FAST_SELECT = "sb sbb sc scb sd sdb"

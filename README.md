@@ -43,9 +43,9 @@ The top level (cells/llanotune.spice) has the following ports. References, the c
 | vdd, vss | supply | 1.7 to 1.9 V | single supply for analog and logic |
 | iin | input | current at vcm | signal input, follower node (0.35 pF on chip) |
 | lp, bp, hp, bs, ap | output | current into vcm | filter outputs, each loaded by the next stage |
-| vcm | input | 1.0 V | signal common mode and OTA reference |
-| vrst, vthr | input | 0.7 V, 1.3 V | replica start levels, 0.6 V apart |
-| vcalp, vcaln | input | vcm ± 14.9 mV | calibration input, dV = 29.8 mV |
+| vcm | input | 1.0 V | signal common mode, OTA reference and source of the phase-lead bias |
+| vrst, vthr | input | 0.6 V, 1.2 V | replica start levels, 0.6 V apart |
+| vcalp, vcaln | input | vcm ± 15.35 mV | calibration input, dV = 30.7 mV |
 | ibias | input | 10 uA at 27 °C | master bias current, proportional to absolute temperature (PTAT) |
 | clk | input | 50 MHz | calibration clock |
 | rst_n | input | logic | active low; the search starts at its release |
@@ -53,26 +53,34 @@ The top level (cells/llanotune.spice) has the following ports. References, the c
 | cal_bypass, code_in5..0 | input | logic | hold code_in in place of the search result |
 | cal_done, code5..0 | output | logic | calibration finished, code in use |
 
-The master bias must be PTAT, because the pairs run in moderate to weak inversion, where gm is close to I/(n·UT). A constant ibias would spread gm over temperature beyond the range of the DAC.
+The master bias must be PTAT, because the pairs run in moderate to weak inversion, where gm is close to I/(n·UT). A constant ibias would spread gm over temperature beyond the range of the DAC. vrst and vthr sit 0.4 V below and 0.2 V above vcm rather than symmetric about it, because the folded outputs of the replica have less room at the top at 1.7 V than the NMOS half has at the bottom. dV includes the trim of the replica's fixed error against the core.
 
 ## 3 Use
 
-Two commands do all the set-up and running on a machine with the tools below:
+The following commands do all the set-up and running on a machine with the tools below:
 
-- `make sim` builds the search logic and runs the whole circuit once at the typical corner, with no mismatch samples. It prints f0, Q, the code and the calibration time. One run took 306 s of CPU time on one thread (run of 25 December 2026, schematic).
-- `make test` is the test command that CI runs. It builds from source, runs the project's pytest tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+| Command | Result |
+|---|---|
+| `make sim` | builds the search logic and the layout of the core, and runs the whole circuit once at the typical corner with no mismatch samples, printing f0, Q, the code and the calibration time |
+| `make test` | the test command that CI runs: builds from source, runs the project's pytest tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the core into build/layout/core.gds with its LVS schematic, in under a second |
+| `make picture` | remakes doc/layout-core.png from that GDS |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI; results are in doc/crossings.rst |
+| `make netlists` | types out the generated netlists (bias_dac, ota_core_fast, core) |
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification over corners and mismatch. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A kit under PDK_ROOT. .ci/run installs the Debian and PyPI packages.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification over corners and mismatch, and DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, Netgen and KLayout for the layout checks, Python 3 with numpy, pytest and gdstk, and the sky130A kit under PDK_ROOT. .ci/run installs the Debian and PyPI packages.
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block; bias_dac.spice and biquad.spice are typed out by tools/gen_bias_dac.py and tools/gen_biquad.py |
+| cells/ | one SPICE subcircuit per block; bias_dac.spice, ota_core_fast.spice and core.spice are typed out by tools/gen_bias_dac.py, tools/gen_ota_fast.py and tools/gen_core.py, the others are hand-written |
+| layout/ | gdstk scripts that draw cell core from its netlist, and the picture script |
 | rtl/ | cal_ctrl (search sequencer and SAR register) and its co-simulation wrapper |
 | benches/ | plain ngspice decks, one per row group, and the logic bench |
-| meas/ | measurement code: fitted f0 and Q, FFT THD |
+| meas/ | measurement code: fitted f0 and Q, replica tracking, Q spread, FFT THD, noise table |
 | tools/ | gm/ID sweep and netlist generators |
-| signoff/ | configuration, the copy of the locked limits, pending list |
-| doc/ | design review table and design notes |
+| signoff/ | configurations of the whole circuit and of the drawn core, the copy of the locked limits, pending list |
+| crossings/ | configuration of the crossings runs, outside CI |
+| doc/ | design review table, OTA table, crossings results, design notes and the layout picture |
 | tests/ | pytest tests, logic testbenches, planted faults |
