@@ -206,32 +206,29 @@ def test_slow_damping_path_rejected():
         acfit.measure(frequency, outputs)
 
 
+def filtered(outputs, transfer):
+    """The outputs of a filter whose denominator also holds transfer.
+
+    The extra poles are the filter's, so they reach lp and bp alike, and hp,
+    bs and ap are formed from them as the core forms them.
+    """
+    common = outputs["lp"] + outputs["bp"] + outputs["hp"]
+    lp, bp = outputs["lp"] * transfer, outputs["bp"] * transfer
+    return {"lp": lp, "bp": bp, "hp": common - bp - lp, "bs": common - bp, "ap": common - 2.0 * bp}
+
+
 @pytest.mark.parametrize("q", [0.5, 2.0])
 def test_second_resonance_rejected(q):
     frequency = sweep()
-    outputs = biquad(frequency, 10e6, q)
-    common = outputs["lp"] + outputs["bp"] + outputs["hp"]
     x = 1j * frequency / 20e6
-
-    # the resonance is the filter's, so it reaches every output
-    for name in ("lp", "bp"):
-        outputs[name] = outputs[name] / (1.0 + x + x * x)
-    outputs["hp"] = common - outputs["bp"] - outputs["lp"]
-    outputs["bs"] = common - outputs["bp"]
-    outputs["ap"] = common - 2.0 * outputs["bp"]
+    outputs = filtered(biquad(frequency, 10e6, q), 1.0 / (1.0 + x + x * x))
     with pytest.raises(MeasError, match="another root"):
         acfit.measure(frequency, outputs)
 
 
 def test_real_pole_in_band_rejected():
     frequency = sweep()
-    outputs = biquad(frequency, 10e6, 1.0)
-    common = outputs["lp"] + outputs["bp"] + outputs["hp"]
-    for name in ("lp", "bp"):
-        outputs[name] = outputs[name] / (1.0 + 1j * frequency / 5e6)
-    outputs["hp"] = common - outputs["bp"] - outputs["lp"]
-    outputs["bs"] = common - outputs["bp"]
-    outputs["ap"] = common - 2.0 * outputs["bp"]
+    outputs = filtered(biquad(frequency, 10e6, 1.0), 1.0 / (1.0 + 1j * frequency / 5e6))
     with pytest.raises(MeasError, match="alone below"):
         acfit.measure(frequency, outputs)
 

@@ -1,19 +1,23 @@
 # llanotune
 
-Llanotune is a self-calibrating current-mode universal biquad for the analog baseband of a low-IF receiver, on SKY130 (sky130_fd_pr devices). One input current gives low-pass, band-pass, high-pass, notch and all-pass output currents. The pole frequency is 10 MHz and is set at every reset release by an on-chip calibration: a replica integrator built from the same OTA cell measures gm/C against the clock and two reference levels, a StrongARM comparator judges it, and a successive-approximation search sets a 6-bit code that scales the bias of all five OTAs together.
+Llanotune is a self-calibrating current-mode universal biquad for the analog baseband of a low-IF receiver, on SKY130 (sky130_fd_pr devices). One input current gives low-pass, band-pass, high-pass, notch and all-pass output currents. The pole frequency is 10 MHz and is set at every reset release by an on-chip calibration: two replica OTAs, twins of the two integrating OTAs, measure gm/C against the clock and two reference levels, a StrongARM comparator judges them, and a successive-approximation search sets a 6-bit code that scales the bias of every OTA together.
+
+OTA1, OTA3 and the replica OTAs are one matched cell: a degenerated lvt NMOS pair folded into two PMOS sources, with side b reaching the output through its fold cascode and side a through one nfet_01v8 mirror, so no PMOS ratio sits in the gain. OTA_in and OTA2 are a small fast cell with push-pull legs; OTA2's Q-select diode units steer their current to vss when not selected. The phase leads in series with C1 and C2 are PMOS devices in triode, gated from a diode at vcm that follows the calibrated current.
 
 ```
- iin ─► OTA_in ──(+Iin copies)──► v1 ──► OTA1 ──► v2          C1 + Rz on v1, C2 + Rz on v2
+ iin ─► OTA_in ──(+Iin copies)──► v1 ──► OTA1 ──► v2        C1 + lead1 on v1, C2 + lead2 on v2
           │  (follower)            ▲ ▲              │
-          │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1, lp copy)
+          │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1; lp, hp taps)
           │                        └──── OTA2 ◄── v1   (damping k·gm = gm/Q, bp copy)
           └─► copies summed at pins: lp bp hp bs ap
 
- ibias (PTAT) ─► bias_dac (6 bit + half-LSB leg) ─► tails of OTA_in, OTA1, OTA2, OTA3, OTA_r
+ ibias (PTAT) ─► bias_dac (6 bit + half-LSB leg) ─► tails and fold sources of every OTA
 
- vcalp/vcaln ─► swap ─► OTA_r ─► copy+ ─┐ swap ┌─► Cr  (from vrst, rises 0.6 V) ─┐ sample
-                                 copy− ─┘      └─► Cr2 (from vthr, falls 0.6 V) ─┴► StrongARM ─► cal_ctrl ─► code
+ vcalp/vcaln ─► swap ─► OTA_rp ─► copy+ ─┐ swap ┌─► Cr  (from vrst, rises 0.6 V) ─┐ sample
+                    └─► OTA_rn ─► copy− ─┘      └─► Cr2 (from vthr, falls 0.6 V) ─┴► StrongARM ─► cal_ctrl ─► code
 ```
+
+The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.png), whose capacitance-only extraction replaces its schematic in every whole-circuit bench.
 
 ## 1 Results
 
