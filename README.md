@@ -21,22 +21,28 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The following table gives the figures of the typical corner from the CI run of `signoff run signoff/llanotune.toml` (.ci/run on a clean clone, 25 December 2026, 40 minutes on 8 cores). Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads); no part is drawn or extracted yet, and the model does not exist yet. The same run gave f0 from 8.70 to 10.67 MHz over the five corners with six mismatch samples each, with the calibration converging without railing in all 35 runs (codes 16 to 46), against an uncalibrated f0 of 8.37 to 13.63 MHz at code 32. The rows that miss at other corners and the parts not built yet are listed in signoff/pending, which CI prints.
+The following table gives the figures of the CI run of commit 096c73d (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 68 minutes of wall time and 457 minutes of CPU time on 8 cores). The core is its drawn layout, extracted with capacitance only; the DAC, comparator, logic interface and kit cells are their schematics. Figures at the other corners and with mismatch are in the notes on attempts 1 to 3 under doc/notes, and every row still missed is listed in signoff/pending, which CI prints. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped was not caught: the fault patched the netlist without drawing the layout again, which commit e0cc133 mends.
 
-| Figure | Limit | Value (tt) | Bench |
+| Figure | Limit | Value | Source and bench |
 |---|---|---|---|
-| f0 after calibration | 9.6 to 10.4 MHz | 9.87 MHz | loop |
-| band-pass Q at the setting of 1 (fitted) | 0.9 to 1.1 | 1.07 | loop |
-| code reached | | 27 | loop |
-| calibration time | at most 4 us | 3.29 us | loop |
-| f0 at code 32 before calibration | reported | 10.68 MHz | loop |
-| all-pass phase at f0 (stretch) | -190 to -170 deg | -193.8 deg (missed) | loop |
-| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.92% (2.45% at ff_cold, missed) | thd |
-| dynamic range, 1 kHz to 20 MHz | at least 44 dB | 36.5 dB (missed) | noise |
-| supply power after calibration | at most 1.6 mW | 0.34 mW | power |
-| smallest local-loop phase margin | at least 60 deg | 78 deg (63 deg at ff_hot) | stability |
-| comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | comp, 30 samples |
-| gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.42, 1.38 | span |
+| f0 after calibration, tt | 9.6 to 10.4 MHz | 9.80 MHz (code 29) | extracted core, loop |
+| f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.71 (ss_hot) to 10.13 MHz (ff_cold) | extracted core, loop |
+| f0 after calibration, 30 mismatch samples | 9.6 to 10.4 MHz | 9.45 to 10.48 MHz, 5 outside, 1 no fit (missed) | extracted core, loop |
+| f0 at code 32 before calibration | reported | 7.62 (ss_cold) to 13.32 MHz (ff_hot) | extracted core, loop |
+| band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.906 (ss_cold) to 1.136 (ff_hot, missed) | extracted core, loop |
+| calibration time | at most 4 us | 3.29 us | extracted core, loop |
+| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 1.32 to 3.52% (missed) | extracted core, thd |
+| dynamic range, 1 kHz to 20 MHz | at least 44 dB | 28.4 to 30.9 dB (missed) | extracted core, noise |
+| supply power after calibration, tt | at most 1.6 mW | 0.82 mW | extracted core, power |
+| smallest local-loop phase margin | at least 60 deg | 68.9 deg (ff_hot) | schematic, stability |
+| comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | schematic, comp |
+| gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.20 to 0.23, 1.359 (ss_hot) to 1.464 | schematic, span |
+| all-pass phase at f0 (stretch) | -190 to -170 deg | -192.5 to -201.1 deg (missed) | extracted core, loop |
+| core's f0 against the replica's reading | -0.4 to 0.4% | -2.99 to +2.44% (missed) | extracted core, replica |
+| output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.37 to 1.51 Mohm (missed) | schematic, leg |
+| core DRC, LVS | zero errors, match | zero errors, match; 77,179 um2 | layout, signoff/core.toml |
+
+The logic bench and the reset test found no failure and no unknown output. A loop run at tt with the calibration input at 31.6 mV in place of 32.2 mV gave 9.98 MHz (code 30), and at ss_hot 9.88 MHz; it took 506 s of CPU time on one thread on the extracted core, against the target of 3 minutes (one run on the schematic took 172 s).
 
 ## 2 Ports
 
