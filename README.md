@@ -21,7 +21,7 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The following table gives the figures of the CI run of commit 096c73d (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 68 minutes of wall time and 457 minutes of CPU time on 8 cores). The core is its drawn layout, extracted with capacitance only; the DAC, comparator, logic interface and kit cells are their schematics. Figures at the other corners and with mismatch are in the notes on attempts 1 to 3 under doc/notes, and every row still missed is listed in signoff/pending, which CI prints. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped was not caught: the fault patched the netlist without drawing the layout again, which commit e0cc133 mends: a faults-only run on that commit gave 14.74 MHz at tt under the fault, so it is caught. The whole CI was not run again on the later commits, which change only that build step, the THD bench's time-out, a test refactor, the pending list and documents.
+The following table gives the figures of the CI run of commit 096c73d (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 68 minutes of wall time and 457 minutes of CPU time on 8 cores). The core is its drawn layout, extracted with capacitance only; the DAC, comparator, logic interface and kit cells are their schematics. Figures at the other corners and with mismatch are in the notes on attempts 1 to 3 under doc/notes, and every row still missed is listed in signoff/pending, which CI prints. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped was not caught: the fault patched the netlist without drawing the layout again, which commit e0cc133 mends: a faults-only run on that commit gave 14.74 MHz at tt under the fault, so it is caught. The whole CI was not run again on the later commits, which change only that build step, a test refactor, the pending list and documents.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
