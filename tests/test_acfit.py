@@ -342,13 +342,19 @@ def test_command_line_failure(tmp_path, capsys):
 # Output copy mismatch
 # ============================================================================
 
+def with_lowpass_copy(outputs, lowpass):
+    """The outputs with another lp copy, hp formed from it as OTA3's taps form both."""
+    changed = dict(outputs)
+    changed["lp"] = lowpass
+    changed["hp"] = outputs["hp"] + outputs["lp"] - lowpass
+    return changed
+
+
 def test_tap_mismatch_leaves_f0(write_ac):
     """A 5% gain error between OTA3's lp and hp copies must not move the fitted f0."""
     frequency = np.logspace(6, 8, 161)
     outputs = biquad(frequency, 10e6, 1.0)
-    lowpass = outputs["lp"]
-    outputs["lp"] = lowpass * 1.05
-    outputs["hp"] = outputs["hp"] + 0.05 * lowpass
+    outputs = with_lowpass_copy(outputs, outputs["lp"] * 1.05)
     figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
     assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
     assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
@@ -358,9 +364,7 @@ def test_slow_lowpass_copy_leaves_f0(write_ac):
     """A real pole at 25 MHz in the lp copy alone must not move f0 or Q."""
     frequency = np.logspace(6, 8, 161)
     outputs = biquad(frequency, 10e6, 1.0)
-    lowpass = outputs["lp"]
-    outputs["lp"] = lowpass / (1.0 + 1j * frequency / 25e6)
-    outputs["hp"] = outputs["hp"] + lowpass - outputs["lp"]
+    outputs = with_lowpass_copy(outputs, outputs["lp"] / (1.0 + 1j * frequency / 25e6))
     figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
     assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
     assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
