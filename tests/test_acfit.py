@@ -350,21 +350,15 @@ def with_lowpass_copy(outputs, lowpass):
     return changed
 
 
-def test_tap_mismatch_leaves_f0(write_ac):
-    """A 5% gain error between OTA3's lp and hp copies must not move the fitted f0."""
+@pytest.mark.parametrize("copy", [
+    lambda frequency: 1.05,                               # 5% gain error against hp's copy
+    lambda frequency: 1.0 / (1.0 + 1j * frequency / 25e6),  # a 25 MHz pole of its own
+], ids=["gain", "pole"])
+def test_lowpass_copy_leaves_f0(write_ac, copy):
+    """An lp copy that differs from the filter's low-pass must move neither f0 nor Q."""
     frequency = np.logspace(6, 8, 161)
     outputs = biquad(frequency, 10e6, 1.0)
-    outputs = with_lowpass_copy(outputs, outputs["lp"] * 1.05)
-    figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
-    assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
-    assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
-
-
-def test_slow_lowpass_copy_leaves_f0(write_ac):
-    """A real pole at 25 MHz in the lp copy alone must not move f0 or Q."""
-    frequency = np.logspace(6, 8, 161)
-    outputs = biquad(frequency, 10e6, 1.0)
-    outputs = with_lowpass_copy(outputs, outputs["lp"] / (1.0 + 1j * frequency / 25e6))
+    outputs = with_lowpass_copy(outputs, outputs["lp"] * copy(frequency))
     figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
     assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
     assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
