@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture gmid sim crossings test pytest signoff pending clean
+.PHONY: all netlists layout extracted picture gmid sim crossings test pytest signoff pending clean
 
 all: cosim
 
@@ -26,6 +26,12 @@ netlists:
 layout:
 	$(PYTHON) layout/core.py
 
+# Magic's netlist through the analog configuration, then its fingers merged
+# for the whole-circuit benches
+extracted: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/reduce_extracted.py build/extracted/core.spice build/extracted/core_reduced.spice
+
 # the committed picture of the layout, remade by hand after a layout change
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/layout-core.png
@@ -41,13 +47,13 @@ gmid:
 # ============================================================================
 # Whole circuit at the typical corner
 # ============================================================================
-sim: cosim layout
+sim: cosim extracted
 	signoff sim signoff/llanotune.toml loop --corner tt --samples 0
 
 # ============================================================================
 # Crossings of the specification's ranges, outside CI
 # ============================================================================
-crossings: cosim layout
+crossings: cosim extracted
 	signoff run crossings/crossings.toml -j 2
 
 # ============================================================================
@@ -61,7 +67,7 @@ test: cosim pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim extracted
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -12,7 +12,9 @@
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 
 .control
-set tran_stop = 4.5u
+* 4.05 us after release, past the specification's calibration time
+set tran_stop = 4.35u
+set halt_at_done
 save v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 .include benches/include/calibrate.inc
 

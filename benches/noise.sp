@@ -15,7 +15,8 @@
 hsense_lp lp_noise 0 vsense_lp 1
 
 .control
-set tran_stop = 4.5u
+set tran_stop = 4.35u
+set halt_at_done
 save v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .include benches/include/calibrate.inc
 alterparam code_set = $code_found

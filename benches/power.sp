@@ -12,11 +12,11 @@
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 
 .control
-set tran_stop = 4.8u
+set tran_stop = 4.0u
 save v(vdd) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 .include benches/include/calibrate.inc
-meas tran idd avg i(vdd) from=4.5u to=4.8u
-meas tran supply find v(vdd) at=4.8u
+meas tran idd avg i(vdd) from=3.7u to=4.0u
+meas tran supply find v(vdd) at=4.0u
 let power = -idd * supply * 1e3
 echo "power_mw = $&power"
 .endc

@@ -4,9 +4,13 @@
 * Every source that moves in the transient has a dc value at its settled
 * level, so that .op, .ac and .noise after the transient see the working
 * circuit. Logic inputs reach the pins through kit inverters with their own
-* supply, which gives real edges near 200 ps.
+* supply, which gives real edges near 200 ps. The supplies start settled and
+* rst_n is held low until release, which is the calibration at a reset; a
+* supply ramp cost a fifth of the loop's CPU time and tests nothing that a
+* row reads.
 
-.param code_set=32 bypass_set=0 q_set=2 release=1u
+.param code_set=32 bypass_set=0 q_set=2 release=0.3u
+.csparam release_time={release}
 .param cb5={floor(code_set/32)} cb4={floor(code_set/16)-2*floor(code_set/32)}
 .param cb3={floor(code_set/8)-2*floor(code_set/16)} cb2={floor(code_set/4)-2*floor(code_set/8)}
 .param cb1={floor(code_set/2)-2*floor(code_set/4)} cb0={code_set-2*floor(code_set/2)}
@@ -14,8 +18,8 @@
 * ============================================================================
 * Supply
 * ============================================================================
-vdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd})
-vlogic vlogic 0 dc {vdd} pwl(0 0 0.5u {vdd})
+vdd vdd 0 dc {vdd}
+vlogic vlogic 0 dc {vdd}
 
 * ============================================================================
 * References, 100 ohm and 10 pF each
