@@ -41,8 +41,8 @@ xzc_0 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xzc_1 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xzc_2 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xzc_3 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xrz1 c1top vzg v1 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xrz2 c2top vzg v2 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xrz1 c1top vzg v1 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xrz2 c2top vzg v2 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 nf=10 ad=9.86 as=9.86 pd=68.58 ps=68.58
 xc1_0 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_2 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2

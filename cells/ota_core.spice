@@ -13,16 +13,16 @@
 * ============================================================================
 * two units of the DAC tail diode; W*L = 64 for 0.4% current match between
 * OTAs, since gm follows the tail
-xtail1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtail2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ============================================================================
 * Input pair
 * ============================================================================
 * lvt, gm/ID near 10 at 8.6 uA a side (code 32), so that a 5 uA peak
 * output steers under 40% of a side at the lowest code reached
-xin1 fa inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin2 fb inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin1 fa inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin2 fb inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * about 700 ohm each, gm*Rs near 0.06
 xrs1 s1 tail vss sky130_fd_pr__res_high_po w=1 l=1
 xrs2 s2 tail vss sky130_fd_pr__res_high_po w=1 l=1
@@ -32,13 +32,13 @@ xrs2 s2 tail vss sky130_fd_pr__res_high_po w=1 l=1
 * ============================================================================
 * Each source carries the whole tail current, so each fold branch keeps half
 * of it. Their mismatch moves only the static output current.
-xsa fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsa2 fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsb fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsb2 fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsa fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsa2 fa vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsb fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsb2 fb vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * wide lvt cascodes, a low fold node pole and a low Vsg
-xca na vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcb out vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xca na vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb out vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ============================================================================
 * Output mirror

@@ -19,12 +19,12 @@
 * Tail and pair
 * ============================================================================
 * two units of the DAC tail diode, 17 uA at code 32
-xtail1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtail2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * the matched cell's pair, so that gm2/gm1, and with it Q, holds over code
 * and corner
-xin1 pa inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin2 pb inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin1 pa inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin2 pb inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrs1 s1 tail vss sky130_fd_pr__res_high_po w=1 l=1
 xrs2 s2 tail vss sky130_fd_pr__res_high_po w=1 l=1
 
@@ -32,37 +32,37 @@ xrs2 s2 tail vss sky130_fd_pr__res_high_po w=1 l=1
 * Side a diode units
 * ============================================================================
 xaa1 iaa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xaa2 pa vcp iaa vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaa2 pa vcp iaa vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xab1 iab pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xab2 pa gabon iab vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xab3 vss gaboff iab vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xab2 pa gabon iab vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xab3 vss gaboff iab vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xac1 iac pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xac2 pa gacon iac vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xac3 vss gacoff iac vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xad1 iad pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xad2 pa gadon iad vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xad3 vss gadoff iad vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xad2 pa gadon iad vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xad3 vss gadoff iad vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xae1 iae pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xae2 pa gaeon iae vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xae3 vss gaeoff iae vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xae2 pa gaeon iae vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xae3 vss gaeoff iae vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ============================================================================
 * Side b diode units
 * ============================================================================
 xba1 iba pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xba2 pb vcp iba vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xba2 pb vcp iba vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbb1 ibb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xbb2 pb gbbon ibb vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbb3 vss gbboff ibb vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbb2 pb gbbon ibb vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbb3 vss gbboff ibb vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbc1 ibc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xbc2 pb gbcon ibc vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xbc3 vss gbcoff ibc vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xbd1 ibd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xbd2 pb gbdon ibd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbd3 vss gbdoff ibd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbd2 pb gbdon ibd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbd3 vss gbdoff ibd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbe1 ibe pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xbe2 pb gbeon ibe vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbe3 vss gbeoff ibe vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbe2 pb gbeon ibe vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbe3 vss gbeoff ibe vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ============================================================================
 * Steering switches
@@ -123,10 +123,10 @@ xgbeoffu gbeoff sdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 a
 * feeders equal to one leg PMOS, so na carries k times the pa current
 xfa1 fa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xfa1b fa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xfa2 na vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfa2 na vcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfb1 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xfb1b fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xfb2 nb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb2 nb vcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * NMOS diodes equal to the leg NMOS
 xna2 na vcn ja vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna1 ja na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

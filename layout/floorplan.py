@@ -70,11 +70,18 @@ class Parts:
 
 
 def mos_size(device):
-    width, length = dv.um(device.params["w"]), dv.um(device.params["l"])
-    nf = int(device.params.get("nf", 1))
-    if nf != 1:
-        raise NetlistError(f"{device.name}: nf={nf}; the drawing chooses its own fingers")
-    return width, length
+    return dv.um(device.params["w"]), dv.um(device.params["l"])
+
+
+def check_fingers(device, drawn):
+    """The schematic must state the finger count that is drawn.
+
+    The kit's models are binned by finger width, so a device simulated as
+    one wide finger is not the device drawn.
+    """
+    stated = int(float(device.params.get("nf", 1)))
+    if stated != drawn:
+        raise NetlistError(f"{device.name}: nf={stated} in the schematic, {drawn} fingers drawn")
 
 
 def row_supply(polarity):
@@ -217,6 +224,8 @@ def mos_items(devices, parts, max_width=None):
             half = dv.snap(width / 2)
             if half * 2 != width:
                 raise NetlistError(f"{first.name}: W = {width} nm does not halve on the grid")
+            for member in (first, second):
+                check_fingers(member, 2 * dv.fingers(half))
             dummy = parts.dummy(first.model, half, length)
             members = [Placed(dummy, {}, f"{first.name}_dummy0"), placed(parts, first, half, "_a"),
                        placed(parts, second, half, "_a"), placed(parts, second, half, "_b"),
@@ -241,8 +250,11 @@ def mos_items(devices, parts, max_width=None):
                 members += [placed(parts, member) for member in piece]
                 members.append(Placed(tail, {}, piece[-1].name + "_dummy1"))
                 items.append(Item("array", polarity, 0, members, strip_gates(members[1:-1])))
+            for member in order:
+                check_fingers(member, dv.fingers(mos_size(member)[0]))
             done.update(member.name for member in order)
         else:
+            check_fingers(device, dv.fingers(mos_size(device)[0]))
             level = 0 if device.nodes[2] == row_supply(polarity) else 1
             if mos_size(device)[1] <= SWITCH_LENGTH:
                 level = 2

@@ -27,8 +27,8 @@ xm a g b vss {NFET} w=2 l=1 {SIZES}
 .ends half
 .subckt top vdd vss inp inn out
 + tail
-xin1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 {SIZES}
-xin2 out inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 {SIZES}
+xin1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 {SIZES}
+xin2 out inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 {SIZES}
 xr1 s1 tail vss sky130_fd_pr__res_high_po w=1 l=1
 xr2 s2 tail vss sky130_fd_pr__res_high_po w=1 l=1
 xp1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 {SIZES}
@@ -176,8 +176,8 @@ def test_pair_is_common_centroid_and_mirror_has_end_dummies(tmp_path):
 
 def test_wide_array_is_cut_into_pieces_with_their_own_dummies(tmp_path):
     text = ".subckt top vdd vss g a b c d\n" + "".join(
-        f"x{n} {n} g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 {SIZES}\n" for n in "abcd") + \
-        "xd g g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 " + SIZES + "\n.ends top\n"
+        f"x{n} {n} g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 {SIZES}\n" for n in "abcd") + \
+        "xd g g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 " + SIZES + "\n.ends top\n"
     devices = netlist.flatten(read(tmp_path, text), "top")
     whole = floorplan.mos_items(devices, floorplan.Parts("w"))
     pieces = floorplan.mos_items(devices, floorplan.Parts("p"), max_width=whole[0].width // 2)
@@ -186,6 +186,17 @@ def test_wide_array_is_cut_into_pieces_with_their_own_dummies(tmp_path):
         assert piece.members[0].nets == {} and piece.members[-1].nets == {}
     drains = [m.nets["d"] for piece in pieces for m in piece.members[1:-1]]
     assert sorted(drains) == sorted(m.nets["d"] for m in whole[0].members[1:-1])
+
+
+@pytest.mark.parametrize("stated", [1, 3])
+def test_finger_count_must_be_the_drawn_one(tmp_path, stated):
+    # W = 8 um is drawn as two fingers of 4 um, and the pair halves of the
+    # fixture are one finger each
+    text = (f".subckt top vdd vss g a\nxa a g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf={stated} "
+            f"{SIZES}\n.ends top\n")
+    devices = netlist.flatten(read(tmp_path, text), "top")
+    with pytest.raises(netlist.NetlistError, match="2 fingers drawn"):
+        floorplan.mos_items(devices, floorplan.Parts("f"))
 
 
 def test_replica_columns_mirror_the_core_columns(tmp_path):

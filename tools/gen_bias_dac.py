@@ -50,22 +50,22 @@ TAIL = """
 * Summing diode and copies
 * ============================================================================
 * W=8 L=2 lvt keeps Vsg near 0.75 V at the largest code, hot
-xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * full copy into the tail gate line
-xcopy vtail sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy vtail sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * tail diode, two units equal to the tail devices of every OTA
-xtail1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtail2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ============================================================================
 * Fold source gate
 * ============================================================================
 * a full tail copy into a PMOS diode of the fold source units, so every fold
 * source carries one tail current
-xfsnk1 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfsnk2 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfdio1 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xfdio2 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xfsnk1 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfsnk2 vfold vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfdio1 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xfdio2 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ============================================================================
 * Cascode gates
@@ -77,7 +77,7 @@ xcnsrc vcn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 
 xcndio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
 * half copy out of the PMOS cascode diode, a fifth of the leg cascode W/L at
 * twice its current, with margin for the cascode's body effect
-xcpsnk vcp vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcpsnk vcp vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcpdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .ends bias_dac

@@ -86,11 +86,21 @@ def capacitor_lines(names):
     return lines
 
 
+
+# the layout cuts devices into fingers of at most 4 um on its 5 nm grid, and
+# the kit's models are binned by finger width, so the count is stated here
+def fingers(width):
+    width_nm = round(width * 1000)
+    count = max(1, -(-width_nm // 4000))
+    while (width_nm // count) % 5 or width_nm % count:
+        count += 1
+    return count
+
 def mos(name, drain, gate, source, body, model, width, length):
     area = width * 0.29
     perimeter = 2 * (width + 0.29)
     return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} "
-            f"l={length:g} nf=1 ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}\n")
+            f"l={length:g} nf={fingers(width)} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}\n")
 
 
 def lead_lines():

@@ -22,10 +22,20 @@ SWITCH_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.68 p
 SWITCH_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.68 ps=1.68"
 
 
+
+# the layout cuts devices into fingers of at most 4 um on its 5 nm grid, and
+# the kit's models are binned by finger width, so the count is stated here
+def fingers(width):
+    width_nm = round(width * 1000)
+    count = max(1, -(-width_nm // 4000))
+    while (width_nm // count) % 5 or width_nm % count:
+        count += 1
+    return count
+
 def mos(name, drain, gate, source, body, model, width, length):
     area = width * 0.29
     perimeter = 2 * (width + 0.29)
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} nf=1 "
+    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} nf={fingers(width)} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}\n")
 
 
@@ -51,12 +61,12 @@ HEAD = """\
 * Tail and pair
 * ============================================================================
 * two units of the DAC tail diode, 17 uA at code 32
-xtail1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtail2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * the matched cell's pair, so that gm2/gm1, and with it Q, holds over code
 * and corner
-xin1 pa inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin2 pb inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin1 pa inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin2 pb inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrs1 s1 tail vss sky130_fd_pr__res_high_po w=1 l=1
 xrs2 s2 tail vss sky130_fd_pr__res_high_po w=1 l=1
 """
