@@ -3,7 +3,7 @@
 * replica.sp    replica reading against the core's f0, one run
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.param code=32 dv=32.2m
+.param code=32 dv=31.9m
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 

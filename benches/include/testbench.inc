@@ -9,7 +9,7 @@
 * supply ramp cost a fifth of the loop's CPU time and tests nothing that a
 * row reads.
 
-.param code_set=32 bypass_set=0 q_set=2 release=0.3u
+.param code_set=32 bypass_set=0 q_set=2 release=0.3u clock_run=1
 .csparam release_time={release}
 .param cb5={floor(code_set/32)} cb4={floor(code_set/16)-2*floor(code_set/32)}
 .param cb3={floor(code_set/8)-2*floor(code_set/16)} cb2={floor(code_set/4)-2*floor(code_set/8)}
@@ -48,7 +48,10 @@ rbias vdd ibias 10meg
 * Clock and logic inputs
 * ============================================================================
 * inverted drives, since each passes one kit inverter
-vclk_src clk_n 0 dc 0 pulse({vdd} 0 5n 0.2n 0.2n 9.8n 20n)
+* A smooth 50 MHz clock with edges near 0.6 ns: a pulse source puts two
+* breakpoints on every edge, and those set most of the transient's time
+* points. clock_run = 0 holds clk low, once the code is held through cal_bypass.
+bclk_src clk_n 0 v={vdd}*(1-{clock_run}*0.5*(1+tanh(12*sin(2*3.14159265*50e6*(time-5n)))))
 xclk clk_n 0 0 vlogic vlogic clk sky130_fd_sc_hd__clkinv_2
 vrst_n_src rst_n_n 0 dc 0 pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
 xrst_n rst_n_n 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__inv_2
