@@ -19,7 +19,8 @@ xdac vdd 0 ibias code code code code code code half vtail vfold vcp vcn bias_dac
 * Outputs that land on the integrating nodes
 * ============================================================================
 * the matched cell's folded output and one fast-cell leg of each polarity
-xota vdd 0 cm cm vtail vfold vcp vcn outm na ota_core
+* the matched cell keeps its own mirror line, apart from the fast cell's na
+xota vdd 0 cm cm vtail vfold vcp vcn outm na_matched ota_core
 xfast vdd 0 cm cm vtail vcp vcn pa pb na nb vdd 0 0 vdd 0 vdd ota_core_fast
 xlegp vdd 0 outp pa nb vcp vcn ota_leg
 xlegn vdd 0 outn pb na vcp vcn ota_leg

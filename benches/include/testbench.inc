@@ -3,11 +3,10 @@
 * ----------------------------------------------------------------------------
 * Every source that moves in the transient has a dc value at its settled
 * level, so that .op, .ac and .noise after the transient see the working
-* circuit. Logic inputs reach the pins through kit inverters with their own
-* supply, which gives real edges near 200 ps. The supplies start settled and
-* rst_n is held low until release, which is the calibration at a reset; a
-* supply ramp cost a fifth of the loop's CPU time and tests nothing that a
-* row reads.
+* circuit. The static logic inputs reach the pins through kit inverters with
+* their own supply. The supplies start settled and rst_n is held low until
+* release, which is the calibration at a reset. A supply ramp cost a fifth of
+* the loop's CPU time and tests nothing that a row reads.
 
 .param code_set=32 bypass_set=0 q_set=2 release=0.3u clock_run=1
 .csparam release_time={release}
@@ -48,11 +47,12 @@ rbias vdd ibias 10meg
 * Clock and logic inputs
 * ============================================================================
 * inverted drives, since each passes one kit inverter
-* A smooth 50 MHz clock with edges near 0.6 ns: a pulse source puts two
-* breakpoints on every edge, and those set most of the transient's time
-* points. clock_run = 0 holds clk low, once the code is held through cal_bypass.
-bclk_src clk_n 0 v={vdd}*(1-{clock_run}*0.5*(1+tanh(12*sin(2*3.14159265*50e6*(time-5n)))))
-xclk clk_n 0 0 vlogic vlogic clk sky130_fd_sc_hd__clkinv_2
+* The clock comes from off chip with 1.2 ns edges through 50 ohm, and has
+* no breakpoints: a pulse source through a kit inverter set most of the
+* transient's time points and took 43% more CPU time for the same code and
+* f0. clock_run = 0 holds clk low, once the code is held through cal_bypass.
+bclk_src clk_src 0 v={vdd}*{clock_run}*0.5*(1+tanh(6*sin(2*3.14159265*50e6*(time-5n))))
+rclk clk_src clk 50
 vrst_n_src rst_n_n 0 dc 0 pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
 xrst_n rst_n_n 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__inv_2
 vbyp_src byp_n 0 dc {vdd*(1-bypass_set)}
