@@ -55,7 +55,7 @@ The top level (cells/llanotune.spice) has the following ports. References, the c
 | lp, bp, hp, bs, ap | output | current into vcm | filter outputs, each loaded by the next stage |
 | vcm | input | 1.0 V | signal common mode, OTA reference and source of the phase-lead bias |
 | vrst, vthr | input | 0.6 V, 1.2 V | replica start levels, 0.6 V apart |
-| vcalp, vcaln | input | vcm ± 15.35 mV | calibration input, dV = 30.7 mV |
+| vcalp, vcaln | input | vcm ± 15.95 mV | calibration input, dV = 31.9 mV |
 | ibias | input | 10 uA at 27 °C | master bias current, proportional to absolute temperature (PTAT) |
 | clk | input | 50 MHz | calibration clock |
 | rst_n | input | logic | active low; the search starts at its release |
