@@ -21,28 +21,28 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The following table gives the figures of the CI run of commit 096c73d (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 68 minutes of wall time and 457 minutes of CPU time on 8 cores). The core is its drawn layout, extracted with capacitance only; the DAC, comparator, logic interface and kit cells are their schematics. Figures at the other corners and with mismatch are in the notes on attempts 1 to 3 under doc/notes, and every row still missed is listed in signoff/pending, which CI prints. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped was not caught: the fault patched the netlist without drawing the layout again, which commit e0cc133 mends: a faults-only run on that commit gave 14.74 MHz at tt under the fault, so it is caught. The whole CI was not run again on the later commits, which change only that build step, a test refactor, the pending list and documents.
+The following table gives the figures of single-bench runs on 25 December 2026 (`signoff sim signoff/llanotune.toml BENCH --corner C --samples 0 -j 1`), one run a corner, with the core drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py). The DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. The whole CI was run once, on the last commit, and its figures are in the closing record of that run; every row still missed is listed in signoff/pending, which CI prints. Figures with mismatch and the earlier attempts are in the notes on attempts 1 to 4 under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
-| f0 after calibration, tt | 9.6 to 10.4 MHz | 9.80 MHz (code 29) | extracted core, loop |
-| f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.71 (ss_hot) to 10.13 MHz (ff_cold) | extracted core, loop |
-| f0 after calibration, 30 mismatch samples | 9.6 to 10.4 MHz | 9.45 to 10.48 MHz, 5 outside, 1 no fit (missed) | extracted core, loop |
-| f0 at code 32 before calibration | reported | 7.62 (ss_cold) to 13.32 MHz (ff_hot) | extracted core, loop |
-| band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.906 (ss_cold) to 1.136 (ff_hot, missed) | extracted core, loop |
+| f0 after calibration, tt | 9.6 to 10.4 MHz | 9.95 MHz (code 26) | extracted core, loop |
+| f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.62 (ss_hot) to 10.31 MHz (ff_cold) | extracted core, loop |
+| f0 after calibration, 6 mismatch samples at tt | 9.6 to 10.4 MHz | 9.73 to 9.98 MHz, 2 with no usable fit (missed) | extracted core, loop |
+| f0 at code 32 before calibration, tt | reported | 11.12 MHz | extracted core, loop |
+| band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.997 (ss_cold) to 1.161 (ff_hot, missed) | extracted core, loop |
 | calibration time | at most 4 us | 3.29 us | extracted core, loop |
-| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 1.32 to 3.52% (missed) | extracted core, thd |
-| dynamic range, 1 kHz to 20 MHz | at least 44 dB | 28.4 to 30.9 dB (missed) | extracted core, noise |
-| supply power after calibration, tt | at most 1.6 mW | 0.82 mW | extracted core, power |
-| smallest local-loop phase margin | at least 60 deg | 68.9 deg (ff_hot) | schematic, stability |
-| comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | schematic, comp |
-| gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.20 to 0.23, 1.359 (ss_hot) to 1.464 | schematic, span |
-| all-pass phase at f0 (stretch) | -190 to -170 deg | -192.5 to -201.1 deg (missed) | extracted core, loop |
-| core's f0 against the replica's reading | -0.4 to 0.4% | -2.99 to +2.44% (missed) | extracted core, replica |
-| output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.37 to 1.51 Mohm (missed) | schematic, leg |
+| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.62 (ff_hot) to 0.98%, 1.95% at ff_cold (missed) | extracted core, thd |
+| dynamic range, 1 kHz to 20 MHz, tt | at least 44 dB | 31.1 dB (missed) | extracted core, noise |
+| supply power after calibration, tt | at most 1.6 mW | 0.72 mW | extracted core, power |
+| smallest local-loop phase margin | at least 60 deg | 68.6 deg (ff_hot) | schematic, stability |
+| gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.207 to 0.234, 1.3503 (ss_hot) to 1.454 | schematic, span |
+| comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV (CI run of commit 096c73d; the comparator is unchanged since) | schematic, comp |
+| all-pass phase at f0 (stretch) | -190 to -170 deg | -191.5 to -203.1 deg (missed) | extracted core, loop |
+| core's f0 against the replica's reading, 32.2 mV | -0.4 to 0.4% | -4.36 (ss_hot) to +2.90% (ff_cold) (missed) | extracted core, replica |
+| output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.85 (tt), 0.26 Mohm (ss_hot) (missed) | schematic, leg |
 | core DRC, LVS | zero errors, match | zero errors, match; 77,179 um2 | layout, signoff/core.toml |
 
-The logic bench and the reset test found no failure and no unknown output. A loop run at tt with the calibration input at 31.6 mV in place of 32.2 mV gave 9.98 MHz (code 30), and at ss_hot 9.88 MHz; it took 506 s of CPU time on one thread on the extracted core, against the target of 3 minutes (one run on the schematic took 172 s).
+One loop run at tt on the extracted core takes 166 s of CPU time on one thread, against the target of 3 minutes (506 s before the changes in the note on simulation time).
 
 ## 2 Ports
 
@@ -74,6 +74,7 @@ The following commands do all the set-up and running on a machine with the tools
 | `make sim` | builds the search logic and the layout of the core, and runs the whole circuit once at the typical corner with no mismatch samples, printing f0, Q, the code and the calibration time |
 | `make test` | the test command that CI runs: builds from source, runs the project's pytest tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the core into build/layout/core.gds with its LVS schematic, in under a second |
+| `make extracted` | extracts the drawn core through signoff/core.toml and merges its parallel fingers into build/extracted/core_reduced.spice, the netlist that the whole-circuit benches simulate |
 | `make picture` | remakes doc/layout-core.png from that GDS |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI; results are in doc/crossings.rst |
 | `make netlists` | types out the generated netlists (bias_dac, ota_core_fast, core) |
@@ -89,7 +90,7 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 | rtl/ | cal_ctrl (search sequencer and SAR register) and its co-simulation wrapper |
 | benches/ | plain ngspice decks, one per row group, and the logic bench |
 | meas/ | measurement code: fitted f0 and Q, replica tracking, Q spread, FFT THD, noise table |
-| tools/ | gm/ID sweep and netlist generators |
+| tools/ | gm/ID sweep, netlist generators and the reduction of the extracted core |
 | signoff/ | configurations of the whole circuit and of the drawn core, the copy of the locked limits, pending list |
 | crossings/ | configuration of the crossings runs, outside CI |
 | doc/ | design review table, OTA table, crossings results, design notes and the layout picture |
