@@ -5,6 +5,8 @@
 """Write cells/core.spice from the leg table and capacitor plan below."""
 import sys
 
+from fingers import fingers
+
 OUT = sys.argv[1] if len(sys.argv) > 1 else "cells/core.spice"
 
 # ============================================================================
@@ -85,16 +87,6 @@ def capacitor_lines(names):
                          f"w={CAP_UNIT_UM:g} l={CAP_UNIT_UM:g}\n")
     return lines
 
-
-
-# the layout cuts devices into fingers of at most 4 um on its 5 nm grid, and
-# the kit's models are binned by finger width, so the count is stated here
-def fingers(width):
-    width_nm = round(width * 1000)
-    count = max(1, -(-width_nm // 4000))
-    while (width_nm // count) % 5 or width_nm % count:
-        count += 1
-    return count
 
 def mos(name, drain, gate, source, body, model, width, length):
     area = width * 0.29

@@ -5,6 +5,8 @@
 """Write cells/ota_core_fast.spice from the unit plan below."""
 import sys
 
+from fingers import fingers
+
 OUT = sys.argv[1] if len(sys.argv) > 1 else "cells/ota_core_fast.spice"
 
 # ============================================================================
@@ -21,16 +23,6 @@ NMOS = "sky130_fd_pr__nfet_01v8"
 SWITCH_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.68 ps=1.68"
 SWITCH_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.68 ps=1.68"
 
-
-
-# the layout cuts devices into fingers of at most 4 um on its 5 nm grid, and
-# the kit's models are binned by finger width, so the count is stated here
-def fingers(width):
-    width_nm = round(width * 1000)
-    count = max(1, -(-width_nm // 4000))
-    while (width_nm // count) % 5 or width_nm % count:
-        count += 1
-    return count
 
 def mos(name, drain, gate, source, body, model, width, length):
     area = width * 0.29
