@@ -21,28 +21,30 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The following table gives the figures of single-bench runs on 25 December 2026 (`signoff sim signoff/llanotune.toml BENCH --corner C --samples 0 -j 1`), one run a corner, with the core drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py). The DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. The whole CI was run once, on the last commit, and its figures are in the closing record of that run; every row still missed is listed in signoff/pending, which CI prints. Figures with mismatch and the earlier attempts are in the notes on attempts 1 to 4 under doc/notes.
+The following table gives the figures of the CI run of commit 004c31b (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 32.7 minutes of wall time and 236 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped gave no f0 value rather than a failing one; the later commit aims it at the row replica_search_code, as the note on the fault's layout rebuild sets out. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes on attempts 1 to 4 under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
 | f0 after calibration, tt | 9.6 to 10.4 MHz | 9.95 MHz (code 26) | extracted core, loop |
 | f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.62 (ss_hot) to 10.31 MHz (ff_cold) | extracted core, loop |
-| f0 after calibration, 6 mismatch samples at tt | 9.6 to 10.4 MHz | 9.73 to 9.98 MHz, 2 with no usable fit (missed) | extracted core, loop |
-| f0 at code 32 before calibration, tt | reported | 11.12 MHz | extracted core, loop |
+| f0 after calibration, 30 mismatch samples | 9.6 to 10.4 MHz | 9.46 to 10.16 MHz on 19 samples, 3 below; no usable fit on 11 (missed) | extracted core, loop |
+| f0 at code 32 before calibration | reported | 8.77 (ss_cold) to 14.38 MHz (ff_cold) | extracted core, loop |
 | band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.997 (ss_cold) to 1.161 (ff_hot, missed) | extracted core, loop |
 | calibration time | at most 4 us | 3.29 us | extracted core, loop |
 | low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.62 (ff_hot) to 0.98%, 1.95% at ff_cold (missed) | extracted core, thd |
-| dynamic range, 1 kHz to 20 MHz, tt | at least 44 dB | 31.1 dB (missed) | extracted core, noise |
+| dynamic range, 1 kHz to 20 MHz | at least 44 dB | 29.1 (ss_hot) to 33.5 dB (missed) | extracted core, noise |
 | supply power after calibration, tt | at most 1.6 mW | 0.72 mW | extracted core, power |
 | smallest local-loop phase margin | at least 60 deg | 68.6 deg (ff_hot) | schematic, stability |
 | gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.207 to 0.234, 1.3503 (ss_hot) to 1.454 | schematic, span |
-| comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV (CI run of commit 096c73d; the comparator is unchanged since) | schematic, comp |
+| comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | schematic, comp |
 | all-pass phase at f0 (stretch) | -190 to -170 deg | -191.5 to -203.1 deg (missed) | extracted core, loop |
-| core's f0 against the replica's reading, 32.2 mV | -0.4 to 0.4% | -4.36 (ss_hot) to +2.90% (ff_cold) (missed) | extracted core, replica |
-| output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.85 (tt), 0.26 Mohm (ss_hot) (missed) | schematic, leg |
+| core's f0 against the replica's reading | -0.4 to 0.4% | -3.55 (ss_hot) to +3.76% (ff_cold) (missed) | extracted core, replica |
+| output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.26 (ss_hot) to 1.55 Mohm (missed) | schematic, leg |
+| code of the replica's trial search | 1 to 62 | 18 (ff) to 38 (ss) | extracted core, replica |
+| band-pass Q of the core alone, code 32 | 0.9 to 1.1 | 1.03 to 1.20 (ff_hot, missed) | extracted core, core |
 | core DRC, LVS | zero errors, match | zero errors, match; 77,179 um2 | layout, signoff/core.toml |
 
-One loop run at tt on the extracted core takes 166 s of CPU time on one thread, against the target of 3 minutes (506 s before the changes in the note on simulation time).
+One loop run at tt on the extracted core takes 166 s of CPU time on one thread, against the target of 3 minutes (506 s before the changes in the note on simulation time). The logic bench and the reset test found no failure and no unknown output.
 
 ## 2 Ports
 
