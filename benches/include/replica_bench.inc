@@ -1,0 +1,95 @@
+* ----------------------------------------------------------------------------
+* replica_bench.inc    DAC, core and trial sources of the replica benches
+* ----------------------------------------------------------------------------
+.param code=32 dv=31.9m
+.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+
+* ============================================================================
+* Supply, references, master bias
+* ============================================================================
+vdd vdd 0 {vdd}
+vcm cmsrc 0 1.0
+rcm cmsrc cm 100
+ccm cm 0 10p
+vrst rstsrc 0 0.6
+rrst rstsrc vrst 100
+crst vrst 0 10p
+vthr thrsrc 0 1.2
+rthr thrsrc vthr 100
+cthr vthr 0 10p
+vcalp calpsrc 0 {1.0+dv/2}
+rcalp calpsrc vcalp 100
+ccalp vcalp 0 10p
+vcaln calnsrc 0 {1.0-dv/2}
+rcaln calnsrc vcaln 100
+ccaln vcaln 0 10p
+bbias vdd ibias i=10u*(temper+273.15)/300.15
+rbias vdd ibias 10meg
+
+* ============================================================================
+* Code and bias
+* ============================================================================
+* the half-LSB leg stays off, as in a trial, so that both circuits see the
+* same tail current
+vc5 c5 0 {vdd*b5}
+vc4 c4 0 {vdd*b4}
+vc3 c3 0 {vdd*b3}
+vc2 c2 0 {vdd*b2}
+vc1 c1 0 {vdd*b1}
+vc0 c0 0 {vdd*b0}
+vhalf half 0 0
+xdac vdd 0 ibias c5 c4 c3 c2 c1 c0 half vtail vfold vcp vcn bias_dac
+
+* ============================================================================
+* Trial sequence, 20 ns clock
+* ============================================================================
+* dc values hold the replica in reset for the AC analysis of the core
+ven en 0 {vdd}
+venb en_b 0 0
+vrs rst 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.2n 0)
+vrsb rst_b 0 dc 0 pwl(0 0 200n 0 200.2n {vdd})
+vjn join 0 dc 0 pwl(0 0 180n 0 180.2n {vdd})
+vjnb join_b 0 dc {vdd} pwl(0 {vdd} 180n {vdd} 180.2n 0)
+vsw swap 0 dc 0 pwl(0 0 360n 0 360.2n {vdd})
+vswb swap_b 0 dc {vdd} pwl(0 {vdd} 360n {vdd} 360.2n 0)
+vsmp sample 0 0
+vsmpb sample_b 0 {vdd}
+
+* ============================================================================
+* Q setting of 1, signal source and loads
+* ============================================================================
+vsb sb 0 {vdd}
+vsbb sbb 0 0
+vsc sc 0 0
+vscb scb 0 {vdd}
+vsd sd 0 0
+vsdb sdb 0 {vdd}
+iin_src cm iin dc 0 ac 1
+rin iin cm 1meg
+cin iin 0 0.2p
+vsense_lp lp lp_t 0
+rload_lp lp_t cm 10k
+cload_lp lp_t 0 0.2p
+vsense_bp bp bp_t 0
+rload_bp bp_t cm 10k
+cload_bp bp_t 0 0.2p
+vsense_hp hp hp_t 0
+rload_hp hp_t cm 10k
+cload_hp hp_t 0 0.2p
+vsense_bs bs bs_t 0
+rload_bs bs_t cm 10k
+cload_bs bs_t 0 0.2p
+vsense_ap ap ap_t 0
+rload_ap ap_t cm 10k
+cload_ap ap_t 0 0.2p
+
+* ============================================================================
+* Core
+* ============================================================================
+xcore vdd 0 iin lp bp hp bs ap cm vtail vfold vcp vcn sb sbb sc scb sd sdb
++ vcalp vcaln vrst vthr en en_b rst rst_b join join_b swap swap_b
++ sample sample_b cr_s cr2_s core
+* comparator gate load on the sampled nodes
+ccmp1 cr_s 0 50f
+ccmp2 cr2_s 0 50f

@@ -21,7 +21,7 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The following table gives the figures of the CI run of commit 004c31b (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 32.7 minutes of wall time and 236 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped gave no f0 value rather than a failing one; the later commit aims it at the row replica_search_code, as the note on the fault's layout rebuild sets out. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes on attempts 1 to 4 under doc/notes.
+The following table gives the figures of the CI run of commit 004c31b (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 32.7 minutes of wall time and 236 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped gave no f0 value rather than a failing one; later commits aim it at the row replica_search_code on the search bench, as the note on the fault's layout rebuild sets out. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes on attempts 1 to 4 under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
@@ -40,7 +40,7 @@ The following table gives the figures of the CI run of commit 004c31b (`bash .ci
 | all-pass phase at f0 (stretch) | -190 to -170 deg | -191.5 to -203.1 deg (missed) | extracted core, loop |
 | core's f0 against the replica's reading | -0.4 to 0.4% | -3.55 (ss_hot) to +3.76% (ff_cold) (missed) | extracted core, replica |
 | output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.26 (ss_hot) to 1.55 Mohm (missed) | schematic, leg |
-| code of the replica's trial search | 1 to 62 | 18 (ff) to 38 (ss) | extracted core, replica |
+| code of the replica's trial search | 1 to 62 | 18 (ff) to 38 (ss) | extracted core, replica and search |
 | band-pass Q of the core alone, code 32 | 0.9 to 1.1 | 1.03 to 1.20 (ff_hot, missed) | extracted core, core |
 | core DRC, LVS | zero errors, match | zero errors, match; 77,179 um2 | layout, signoff/core.toml |
 
