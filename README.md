@@ -21,7 +21,7 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The following table gives the figures of the CI run of commit 004c31b (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, 32.7 minutes of wall time and 236 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. That run ended in SIGNOFF FAIL only because the planted fault copies_unswapped gave no f0 value rather than a failing one; later commits aim it at the row replica_search_code on the search bench, as the note on the fault's layout rebuild sets out. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes on attempts 1 to 4 under doc/notes.
+The following table gives the figures of the CI run of commit 8786693 (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, exit 0, SIGNOFF OPEN for both configurations, 27.4 minutes of wall time and 209 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes on attempts 1 to 4 under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
