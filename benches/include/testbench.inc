@@ -46,13 +46,14 @@ rbias vdd ibias 10meg
 * ============================================================================
 * Clock and logic inputs
 * ============================================================================
-* inverted drives, since each passes one kit inverter
 * The clock comes from off chip with 1.2 ns edges through 50 ohm, and has
 * no breakpoints: a pulse source through a kit inverter set most of the
 * transient's time points and took 43% more CPU time for the same code and
 * f0. clock_run = 0 holds clk low, once the code is held through cal_bypass.
 bclk_src clk_src 0 v={vdd}*{clock_run}*0.5*(1+tanh(6*sin(2*3.14159265*50e6*(time-5n))))
 rclk clk_src clk 50
+
+* inverted drives, since each passes one kit inverter
 vrst_n_src rst_n_n 0 dc 0 pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
 xrst_n rst_n_n 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__inv_2
 vbyp_src byp_n 0 dc {vdd*(1-bypass_set)}
