@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout extracted picture gmid sim crossings test pytest signoff pending clean
+.PHONY: all netlists layout extracted picture gmid sim flow crossings test pytest signoff pending clean
 
 all: cosim
 
@@ -49,6 +49,12 @@ gmid:
 # ============================================================================
 sim: cosim extracted
 	signoff sim signoff/llanotune.toml loop --corner tt --samples 0
+
+# ============================================================================
+# Stock OpenROAD flow of cal_ctrl into build/flow
+# ============================================================================
+flow:
+	$(PYTHON) flow/run.py
 
 # ============================================================================
 # Crossings of the specification's ranges, outside CI
