@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py    model bench: block decks, model, and one loop run
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasError, read_wrdata
+from meas.acfit import measure_file
+from model import biquad, replica, search
+from model.decks import ROOT, Runner, body
+from model.netlist import read_subcircuit, rename, wiring_lines
+from model.tables import CodeTable, ModelError, code_table, need
+
+# ============================================================================
+# Settings
+# ============================================================================
+
+DRAWS            = 1000
+SEED             = 20261225
+CODES            = (0, 16, 32, 48, 63)
+LEAD_CODES       = (16, 32, 48)
+HALF_TIME        = 8 * 20e-9
+VRST, VTHR       = 0.6, 1.2
+SIGNAL_RMS       = 5e-6 / math.sqrt(2)
+F_TARGET         = 10e6
+WINDOW           = 0.04
+
+LEAD_NODES = ("c1top", "c2top", "vzg")
+LEAD_KEEP  = {"vdd", "vss", "v1", "v2", "vcm", "vtail", "c1top", "c2top", "vzg"}
+COPY_NODES = {"cr": ("cp", "cpj", "cn", "cnj"), "cr2": ("cp", "cpj", "cn", "cnj")}
+
+
+# ============================================================================
+# Deck texts
+# ============================================================================
+
+DAC = """.param code=32 half_on=1
+.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+vdd vdd 0 {vdd}
+vcmsrc cmsrc 0 1.0
+rcm cmsrc vcm 100
+ccm vcm 0 10p
+bbias vdd ibias i=10u*(temper+273.15)/300.15
+rbias vdd ibias 10meg
+vc5 c5s 0 {vdd*b5}
+vc4 c4s 0 {vdd*b4}
+vc3 c3s 0 {vdd*b3}
+vc2 c2s 0 {vdd*b2}
+vc1 c1s 0 {vdd*b1}
+vc0 c0s 0 {vdd*b0}
+vhalf halfs 0 {vdd*half_on}
+rc5 c5s c5 1k
+rc4 c4s c4 1k
+rc3 c3s c3 1k
+rc2 c2s c2 1k
+rc1 c1s c1 1k
+rc0 c0s c0 1k
+rhalf halfs half 1k
+xdac vdd 0 ibias c5 c4 c3 c2 c1 c0 half vtail vfold vcp vcn bias_dac
+"""
+
+
+def lead_deck(core):
+    """The phase leads with C1 and C2 behind them, cut from the extracted core."""
+    devices = [rename(device, LEAD_KEEP, "vss") for device in core.touching(LEAD_NODES)]
+    wiring = wiring_lines(core, LEAD_NODES, LEAD_KEEP, "vss", "cw")
+    mims = {}
+    lines = [".option num_threads=1", DAC,
+             "xlead vdd 0 v1 v2 vcm vtail c1top c2top vzg lead_part",
+             "vv1 v1 0 dc 1.0 ac 0",
+             "vv2 v2 0 dc 1.0 ac 0"]
+
+    # Cr and Cr2 arrays on their own, each from a source at mid-ramp
+    for top in ("cr", "cr2"):
+        units = [device for device in core.devices if device.model.endswith("cap_mim_m3_1")
+                 and device.nodes[0] == top]
+        if not units:
+            raise ModelError(f"core: no MIM units on {top}")
+        mims[top] = len(units)
+        lines.append(f"vmim_{top} mim_{top} 0 dc 0.9 ac 0")
+        for index, device in enumerate(units):
+            fields = device.line.split()
+            lines.append(" ".join([f"xmim_{top}_{index}", f"mim_{top}", "0"] + fields[3:]))
+
+    lines += [".subckt lead_part vdd vss v1 v2 vcm vtail c1top c2top vzg", *devices, *wiring, ".ends"]
+    lines.append(".control")
+    lines.append("foreach code " + " ".join(str(code) for code in LEAD_CODES))
+    lines.append("  alterparam code = $code\n  reset")
+    for branch, source in (("1", "vv1"), ("2", "vv2")):
+        lines.append(f"  alter vv1 ac = {1 if source == 'vv1' else 0}")
+        lines.append(f"  alter vv2 ac = {1 if source == 'vv2' else 0}")
+        lines.append("  destroy all\n  ac lin 1 10meg 10meg")
+        lines.append(f"  let z = -1 / i({source})")
+        lines.append("  let r = real(z)\n  let c = -1e15 / (2 * pi * 10e6 * imag(z))")
+        lines.append(f"  echo \"lead{branch}_code{{$code}}_ohm = $&r\"")
+        lines.append(f"  echo \"branch{branch}_code{{$code}}_ff = $&c\"")
+    lines.append("end")
+    lines.append("alter vv2 ac = 0")
+    for top in ("cr", "cr2"):
+        lines.append(f"alter vmim_{top} ac = 1")
+        lines.append("destroy all\nac lin 1 1meg 1meg")
+        lines.append(f"let c = imag(-i(vmim_{top})) * 1e15 / (2 * pi * 1e6)")
+        lines.append(f"echo \"mim_{top}_ff = $&c\"")
+        lines.append(f"alter vmim_{top} ac = 0")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n", mims
+
+
+# ============================================================================
+# Design facts from the netlist and the benches
+# ============================================================================
+
+def dac_base(netlist_text, source):
+    dac = read_subcircuit(netlist_text, "bias_dac", source)
+    base = sum(1 for device in dac.devices if device.line.split()[0].lower().startswith("xbase"))
+    if base == 0:
+        raise ModelError(f"{source}: bias_dac has no base units")
+    return base
+
+
+def calibration_input():
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    match = re.search(r"(?m)^\.param .*\bdv_cal=([0-9.]+)m\b", text)
+    if not match:
+        raise ModelError("benches/loop.sp: no dv_cal parameter")
+    return float(match.group(1)) * 1e-3
+
+
+# ============================================================================
+# Copy tables of the replica
+# ============================================================================
+
+def copy_tables(folder):
+    tables = {}
+    for code in CODES:
+        entry = {}
+        for direction in ("up", "down"):
+            try:
+                voltage, values = read_wrdata(folder / f"pair_{code}_{direction}.dat", 1, False)
+            except MeasError as error:
+                raise ModelError(str(error)) from None
+            entry[direction] = values[:, 0]
+        entry["voltage"] = voltage
+        tables[code] = entry
+    swing = CodeTable(CODES, [abs(np.interp(0.9, tables[c]["voltage"], tables[c]["up"]))
+                              for c in CODES], 0.0, log=False)
+    return tables, swing
+
+
+def copy_at(tables, swing_table, base, code):
+    """Copy currents at a trial code, blended from the two measured codes around it."""
+    codes = sorted(tables)
+    upper = next((c for c in codes if c >= code), codes[-1])
+    lower = max((c for c in codes if c <= code), default=codes[0])
+    gm = CodeTable(codes, [swing_table(c) for c in codes], base)
+    blend = 0.0 if upper == lower else (code - lower) / (upper - lower)
+    result = {}
+    for direction in ("up", "down"):
+        low = tables[lower][direction] * gm(code) / gm(lower)
+        high = tables[upper][direction] * gm(code) / gm(upper)
+        result[direction] = (1 - blend) * low + blend * high
+    return tables[lower]["voltage"], result["up"], result["down"]
+
+
+# ============================================================================
+# Model
+# ============================================================================
+
+class Model:
+    def __init__(self, ota, lead, spread, tables, swing, core_netlist, base, mims):
+        self.base = base
+        source = "ota deck"
+        self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
+        self.gm3 = code_table(ota, r"gm3_code(\d+)_us", base, source)
+        self.gm2 = code_table(ota, r"gm2_q2_code(\d+)_us", base, source)
+        self.tau1 = code_table(ota, r"tau1_code(\d+)_ns", base, source, log=False)
+        self.tau2 = code_table(ota, r"tau2_q2_code(\d+)_ns", base, source, log=False)
+        self.tau3 = code_table(ota, r"tau3_code(\d+)_ns", base, source, log=False)
+
+        source = "lead deck"
+        self.lead1 = code_table(lead, r"lead1_code(\d+)_ohm", base, source, log=False)
+        self.lead2 = code_table(lead, r"lead2_code(\d+)_ohm", base, source, log=False)
+        self.branch1 = code_table(lead, r"branch1_code(\d+)_ff", base, source, log=False)
+        self.branch2 = code_table(lead, r"branch2_code(\d+)_ff", base, source, log=False)
+
+        # v1 and v2 carry their own wiring besides the branch behind each lead
+        self.wire_v1 = core_netlist.wiring_capacitance("v1")
+        self.wire_v2 = core_netlist.wiring_capacitance("v2")
+        self.c_rise = self.replica_capacitance(lead, core_netlist, "cr")
+        self.c_fall = self.replica_capacitance(lead, core_netlist, "cr2")
+
+        self.tables, self.swing = tables, swing
+        self.spread = spread
+        self.linear = {}
+
+    @staticmethod
+    def replica_capacitance(lead, core_netlist, top):
+        # each copy's output nodes ride on the capacitor for one half
+        copies = sum(core_netlist.wiring_capacitance(node) for node in COPY_NODES[top]) / 2
+        return (need(lead, f"mim_{top}_ff", "lead deck") * 1e-15
+                + core_netlist.wiring_capacitance(top) + copies)
+
+    def core(self, point):
+        tauz1 = self.lead1(point) * self.branch1(point) * 1e-15
+        tauz2 = self.lead2(point) * self.branch2(point) * 1e-15
+        return biquad.Core(
+            gm1=self.gm1(point) * 1e-6, gm2=self.gm2(point) * 1e-6, gm3=self.gm3(point) * 1e-6,
+            c1=self.branch1(point) * 1e-15 + self.wire_v1,
+            c2=self.branch2(point) * 1e-15 + self.wire_v2,
+            tau1=self.tau1(point) * 1e-9, tau2=self.tau2(point) * 1e-9, tau3=self.tau3(point) * 1e-9,
+            tauz1=tauz1, tauz2=tauz2)
+
+    def replica_at(self, code):
+        voltage, up, down = copy_at(self.tables, self.swing, self.base, code)
+        return replica.Replica(voltage, up, down, self.c_rise, self.c_fall, HALF_TIME, VRST, VTHR)
+
+    def decision_terms(self, code):
+        if code not in self.linear:
+            self.linear[code] = replica.linearised(self.replica_at(code))
+        return self.linear[code]
+
+    def calibrate(self, offset=0.0, plus=0.0, minus=0.0):
+        def reads_high(code):
+            nominal, slope_plus, slope_minus = self.decision_terms(code)
+            return nominal + slope_plus * plus + slope_minus * minus > offset
+        return search.search(reads_high)
+
+
+def sigma(values, source):
+    values = np.asarray(values, dtype=float)
+    if len(values) < 4:
+        raise ModelError(f"{source}: fewer than four samples")
+    return float(np.std(values, ddof=1))
+
+
+def draws(model, spread, code_nominal):
+    matched = [value for name, value in spread.items() if name.startswith("matched_swing")]
+    fast = [value for name, value in spread.items() if name.startswith("fast_swing")]
+    offsets = [value for name, value in spread.items() if name.startswith("comparator_offset")]
+    sigma_matched = sigma(matched, "spread deck") / abs(np.mean(matched))
+    sigma_fast = sigma(fast, "spread deck") / abs(np.mean(fast))
+    sigma_offset = sigma(offsets, "spread deck") * 1e-3
+
+    generator = np.random.default_rng(SEED)
+    results = []
+    for _ in range(DRAWS):
+        d1, d3, dp, dm = generator.normal(0.0, sigma_matched, 4)
+        d2 = generator.normal(0.0, sigma_fast)
+        offset = generator.normal(0.0, sigma_offset)
+        code = model.calibrate(offset, dp, dm)
+        point = search.running_point(code)
+        nominal = model.core(point)
+        drawn = biquad.Core(**{**nominal.__dict__, "gm1": nominal.gm1 * (1 + d1),
+                               "gm2": nominal.gm2 * (1 + d2), "gm3": nominal.gm3 * (1 + d3)})
+        results.append((code, biquad.f0(drawn), biquad.q(drawn)))
+    return np.array(results), sigma_matched, sigma_fast, sigma_offset
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        value = os.environ.get(name)
+        if not value:
+            raise ModelError(f"{name} is not set")
+        values[name] = value
+    return values
+
+
+def main():
+    env = environment()
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    core_netlist = read_subcircuit(netlist_text, "core", env["SIGNOFF_NETLIST"])
+    base = dac_base(netlist_text, env["SIGNOFF_NETLIST"])
+    dv = calibration_input()
+    runner = Runner(Path(env["SIGNOFF_DIR"]) / "model", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+
+    # block decks
+    ota, _ = runner.run("ota", body("benches/ota.sp"))
+    pair_text = re.sub(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body("benches/model/pair.sp"), count=1)
+    pair, pair_folder = runner.run("pair", pair_text)
+    need(pair, "pair_done", "pair deck")
+    tables, swing = copy_tables(pair_folder)
+    lead_text, _ = lead_deck(core_netlist)
+    lead, _ = runner.run("lead", lead_text)
+    spread_text = re.sub(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body("benches/model/spread_gm.sp"), count=1)
+    spread, _ = runner.run("spread_gm", spread_text, mismatch=True)
+    offsets, _ = runner.run("spread_comparator", body("benches/model/spread_comparator.sp"), mismatch=True)
+    spread.update(offsets)
+
+    # calibration and filter
+    model = Model(ota, lead, spread, tables, swing, core_netlist, base, None)
+    code = model.calibrate()
+    point = search.running_point(code)
+    core = model.core(point)
+    f0 = biquad.f0(core)
+    q_bp = biquad.q(core)
+    uncalibrated = biquad.f0(model.core(32))
+    results, sigma_matched, sigma_fast, sigma_offset = draws(model, spread, code)
+    error = results[:, 1] / F_TARGET - 1
+    spread_3sigma = 3 * np.std(results[:, 1], ddof=1) / np.mean(results[:, 1]) * 100
+    within = np.mean(np.abs(error) <= WINDOW) * 100
+
+    # noise at the model's code, from .noise
+    noise_text = body("benches/model/noise.sp").replace("@CODE@", str(code))
+    noise, _ = runner.run("noise", noise_text)
+    input_na = need(noise, "input_noise_na", "noise deck")
+    dr_db = 20 * math.log10(SIGNAL_RMS / (input_na * 1e-9))
+
+    # the transistors, once at this corner
+    loop, loop_folder = runner.run("loop", body("benches/loop.sp"))
+    try:
+        measured = measure_file(loop_folder / "ac_cal.dat")
+    except MeasError as error:
+        raise ModelError(f"loop: {error}") from None
+    loop_f0 = measured["f0_mhz"]
+    loop_code = need(loop, "code", "loop deck")
+
+    print(f"from the model (block decks at {env['SIGNOFF_CORNER']}, extracted core's capacitances):")
+    print(f"code = {code}")
+    print(f"f0_mhz = {f0 / 1e6:.6g}")
+    print(f"q_bp = {q_bp:.6g}")
+    print(f"f0_uncal_mhz = {uncalibrated / 1e6:.6g}")
+    print(f"f0_first_order_pct = {(biquad.first_order_f0_factor(core) - 1) * 100:.6g}")
+    print(f"f0_second_order_pct = {(biquad.second_order_f0_factor(core) - 1) * 100:.6g}")
+    print(f"f0_spread_3sigma_pct = {spread_3sigma:.6g}")
+    print(f"f0_within_4pct_pct = {within:.6g}")
+    print(f"f0_draw_min_mhz = {results[:, 1].min() / 1e6:.6g}")
+    print(f"f0_draw_max_mhz = {results[:, 1].max() / 1e6:.6g}")
+    print(f"q_draw_max = {results[:, 2].max():.6g}")
+    print(f"gm_sigma_pct = {sigma_matched * 100:.6g}")
+    print(f"fast_gm_sigma_pct = {sigma_fast * 100:.6g}")
+    print(f"comparator_sigma_mv = {sigma_offset * 1e3:.6g}")
+    print(f"input_noise_na = {input_na:.6g}")
+    print(f"dr_db = {dr_db:.6g}")
+    print("from the transistors (loop deck, extracted core):")
+    print(f"loop_code = {loop_code:.0f}")
+    print(f"loop_f0_mhz = {loop_f0:.6g}")
+    print("model against the transistors:")
+    print(f"f0_error_pct = {(f0 / 1e6 / loop_f0 - 1) * 100:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, MeasError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

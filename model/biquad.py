@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# biquad.py    pole frequency and Q of the gm-C biquad
+# ----------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+
+
+@dataclass
+class Core:
+    """Small-signal parameters of the biquad at one code.
+
+    gm1, gm3: OTA1 and OTA3 (S); gm2: OTA2, the damping path (S)
+    c1, c2: total capacitance on v1 and v2 (F)
+    tau1, tau2, tau3: effective OTA delays (s)
+    tauz1, tauz2: phase-lead times of the C1 and C2 branches (s)
+    """
+    gm1: float
+    gm2: float
+    gm3: float
+    c1: float
+    c2: float
+    tau1: float = 0.0
+    tau2: float = 0.0
+    tau3: float = 0.0
+    tauz1: float = 0.0
+    tauz2: float = 0.0
+
+
+# ============================================================================
+# Ideal biquad
+# ============================================================================
+
+def ideal_w0(core):
+    return math.sqrt(core.gm1 * core.gm3 / (core.c1 * core.c2))
+
+
+def ideal_k(core):
+    """Damping k with w0 C1 as the unit, so that Q = 1/k."""
+    return core.gm2 / (ideal_w0(core) * core.c1)
+
+
+# ============================================================================
+# Excess phase
+# ============================================================================
+# First order in the delays:
+#   f0  = f0i (1 + k w0 (tau2 - tauz1) / 2)
+#   1/Q = [k - w0 (tau1 + tau3 - tauz1 - tauz2)] / sqrt(1 + k w0 (tauz1 - tau2))
+# and the second-order rise of f0 by w0^2 (((tau1 + tau3)^2)/2 - tauz1 tauz2) / 2.
+
+def first_order_f0_factor(core):
+    w0 = ideal_w0(core)
+    return 1.0 + ideal_k(core) * w0 * (core.tau2 - core.tauz1) / 2.0
+
+
+def second_order_f0_factor(core):
+    w0 = ideal_w0(core)
+    loop_delay = core.tau1 + core.tau3
+    return 1.0 + w0 ** 2 * (loop_delay ** 2 / 2.0 - core.tauz1 * core.tauz2) / 2.0
+
+
+def f0(core):
+    w0 = ideal_w0(core)
+    return w0 / (2.0 * math.pi) * first_order_f0_factor(core) * second_order_f0_factor(core)
+
+
+def q(core):
+    w0 = ideal_w0(core)
+    k = ideal_k(core)
+    lead = 1.0 + k * w0 * (core.tauz1 - core.tau2)
+    damping = (k - w0 * (core.tau1 + core.tau3 - core.tauz1 - core.tauz2)) / math.sqrt(lead)
+    if lead <= 0.0 or damping <= 0.0:
+        raise ValueError("delays leave the biquad undamped")
+    return 1.0 / damping
+
+
+# ============================================================================
+# Sensitivities
+# ============================================================================
+# Relative f0 change for a relative change of each parameter, taken by
+# central difference of f0() so that the excess-phase terms are included.
+
+SENSITIVE = ("gm1", "gm2", "gm3", "c1", "c2")
+
+
+def sensitivities(core, step=1e-4):
+    result = {}
+    for name in SENSITIVE:
+        value = getattr(core, name)
+        up = Core(**{**core.__dict__, name: value * (1 + step)})
+        down = Core(**{**core.__dict__, name: value * (1 - step)})
+        result[name] = (f0(up) - f0(down)) / (2 * step * f0(core))
+    return result

@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# test_model.py    model equations, search and inputs
+# ----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import biquad, replica, search
+from model.netlist import read_subcircuit, rename
+from model.tables import CodeTable, ModelError, code_table, need, read_figures
+
+CASES = Path(__file__).parent / "cases"
+GM, C = 100e-6, 1.6e-12
+
+
+def core(**changes):
+    values = dict(gm1=GM, gm2=GM, gm3=GM, c1=C, c2=C)
+    values.update(changes)
+    return biquad.Core(**values)
+
+
+# ============================================================================
+# Biquad
+# ============================================================================
+
+def test_ideal_biquad():
+    assert biquad.f0(core()) == pytest.approx(GM / (2 * math.pi * C), rel=1e-12)
+    assert biquad.q(core()) == pytest.approx(1.0, rel=1e-12)
+    assert biquad.q(core(gm2=GM / 2)) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_unequal_capacitors():
+    # w0 = gm / sqrt(C1 C2) and Q = sqrt(C1 / C2) at k of 1
+    assert biquad.f0(core(c1=2 * C)) == pytest.approx(GM / (2 * math.pi * C * math.sqrt(2)), rel=1e-12)
+    assert biquad.q(core(c1=2 * C)) == pytest.approx(math.sqrt(2), rel=1e-12)
+
+
+@pytest.mark.parametrize("delay", [0.5e-9, -0.5e-9])
+def test_damping_delay_moves_f0_by_first_order(delay):
+    w0 = GM / C
+    shifted = biquad.f0(core(tau2=delay)) / biquad.f0(core())
+    assert shifted == pytest.approx(1 + w0 * delay / 2, rel=1e-12)
+    assert (shifted > 1) == (delay > 0)
+
+
+def test_lead_cancels_damping_delay():
+    assert biquad.first_order_f0_factor(core(tau2=1e-9, tauz1=1e-9)) == pytest.approx(1.0, abs=1e-15)
+
+
+def test_loop_delay_raises_q():
+    w0 = GM / C
+    delay = 1e-9
+    assert biquad.q(core(tau1=delay / 2, tau3=delay / 2)) == pytest.approx(1 / (1 - w0 * delay), rel=1e-12)
+
+
+def test_second_order_term():
+    w0 = GM / C
+    loop = 3e-9
+    factor = biquad.second_order_f0_factor(core(tau1=loop / 2, tau3=loop / 2))
+    assert factor == pytest.approx(1 + w0 ** 2 * loop ** 2 / 4, rel=1e-12)
+
+
+def test_undamped_biquad_fails():
+    with pytest.raises(ValueError):
+        biquad.q(core(tau1=10e-9, tau3=10e-9))
+
+
+def test_sensitivities_of_ideal_biquad():
+    result = biquad.sensitivities(core())
+    assert result["gm1"] == pytest.approx(0.5, abs=1e-6)
+    assert result["c2"] == pytest.approx(-0.5, abs=1e-6)
+    assert result["gm2"] == pytest.approx(0.0, abs=1e-6)
+
+
+# ============================================================================
+# Search
+# ============================================================================
+
+@pytest.mark.parametrize("target", [0.2, 9.5, 26.0, 26.7, 31.99, 32.0, 47.3, 62.9])
+def test_search_ends_at_floor(target):
+    code = search.search(lambda trial: trial > target)
+    assert code == math.floor(target)
+    assert search.running_point(code) - target == pytest.approx(math.floor(target) + 0.5 - target)
+    assert abs(search.running_point(code) - target) <= 0.5
+
+
+def test_search_trial_order():
+    trials = []
+    search.search(lambda trial: trials.append(trial) or trial > 26.4)
+    assert trials == [32, 16, 24, 28, 26, 27]
+
+
+def test_search_rails():
+    assert search.search(lambda trial: True) == 0
+    assert search.search(lambda trial: False) == 63
+
+
+# ============================================================================
+# Replica
+# ============================================================================
+
+def flat_replica(current, capacitance=1.6e-12):
+    voltage = np.linspace(0.3, 1.5, 13)
+    return replica.Replica(voltage, np.full(13, current), np.full(13, -current),
+                           capacitance, capacitance, 160e-9, 0.6, 1.2)
+
+
+def test_constant_current_ramp():
+    # 6 uA into 1.6 pF for 320 ns rises 1.2 V
+    rise, fall = replica.end_levels(flat_replica(3e-6))
+    assert rise == pytest.approx(0.6 + 3e-6 * 320e-9 / 1.6e-12, rel=1e-9)
+    assert fall == pytest.approx(1.2 - 3e-6 * 320e-9 / 1.6e-12, rel=1e-9)
+
+
+def test_decision_sign():
+    exact = 0.6 * 1.6e-12 / 320e-9
+    assert replica.reads_high(flat_replica(exact * 1.01))
+    assert not replica.reads_high(flat_replica(exact * 0.99))
+    assert not replica.reads_high(flat_replica(exact * 1.01), offset=0.05)
+
+
+def test_copy_gains_in_both_halves():
+    exact = 0.6 * 1.6e-12 / 320e-9
+    nominal, plus, minus = replica.linearised(flat_replica(exact))
+    assert nominal == pytest.approx(0.0, abs=1e-9)
+    assert plus == pytest.approx(0.6, rel=1e-6)
+    assert minus == pytest.approx(0.6, rel=1e-6)
+
+
+def test_ramp_off_table_fails():
+    with pytest.raises(ValueError):
+        replica.end_levels(flat_replica(20e-6))
+
+
+# ============================================================================
+# Block figures
+# ============================================================================
+
+def test_power_law_table():
+    codes = [0, 16, 32, 48, 63]
+    table = CodeTable(codes, [(5 + code) ** 0.6 for code in codes], 5)
+    for point in (7.5, 26.5, 40.0, 63.5):
+        assert table(point) == pytest.approx((5 + point) ** 0.6, rel=1e-9)
+
+
+def test_figures_read_and_matched():
+    figures = read_figures("Circuit: x\ngm1_code16_us = 87.9\ngm1_code32_us = 127.4\n", "log")
+    table = code_table(figures, r"gm1_code(\d+)_us", 5, "log")
+    assert table(32) == pytest.approx(127.4)
+    assert need(figures, "gm1_code16_us", "log") == pytest.approx(87.9)
+
+
+@pytest.mark.parametrize("text", ["gm1_code16_us = 8x7\n", "gm1_code16_us = nan\n"])
+def test_garbled_figure_fails(text):
+    with pytest.raises(ModelError):
+        read_figures(text, "log")
+
+
+def test_missing_figure_fails():
+    figures = read_figures("gm1_code16_us = 87.9\n", "log")
+    with pytest.raises(ModelError):
+        need(figures, "tau1_code16_ns", "log")
+    with pytest.raises(ModelError):
+        code_table(figures, r"gm1_code(\d+)_us", 5, "log")
+
+
+# ============================================================================
+# Extracted netlist
+# ============================================================================
+
+def test_netlist_capacitances():
+    core_netlist = read_subcircuit((CASES / "model_core.spice").read_text(), "core", "case")
+    assert core_netlist.wiring_capacitance("v1") == pytest.approx(53e-15 + 3.5e-15)
+    assert core_netlist.wiring_capacitance("c1top") == pytest.approx(3.5e-15 + 1.2e-13)
+    assert core_netlist.mim_units("cr") == [(6.2, 6.2)] * 3
+    lead = [device for device in core_netlist.touching(["c1top"]) if "pfet" in device.model]
+    assert rename(lead[0], {"c1top", "v1", "vdd"}, "vss").split()[1:5] == ["c1top", "vss", "v1", "vdd"]
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt core a b\nCw1 a b 3x\n.ends\n",
+    ".subckt core a b\nCw1 a\n.ends\n",
+    ".subckt other a b\n.ends\n",
+    ".subckt core a b\nCw1 a b 1f\n",
+])
+def test_garbled_netlist_fails(text):
+    with pytest.raises(ModelError):
+        read_subcircuit(text, "core", "case")
