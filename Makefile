@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout extracted picture gmid sim flow crossings test pytest signoff pending clean
+.PHONY: all netlists layout extracted picture gmid sim flow curves linearity crossings test pytest signoff pending clean
 
 all: cosim
 
@@ -55,6 +55,17 @@ sim: cosim extracted
 # ============================================================================
 flow:
 	$(PYTHON) flow/run.py
+
+# ============================================================================
+# Datasheet curves and the linearity record, outside CI
+# ============================================================================
+# both need matplotlib (python3 -m pip install matplotlib)
+curves: cosim extracted
+	$(PYTHON) tools/plot_responses.py --simulate
+	$(PYTHON) tools/plot_noise.py --simulate
+
+linearity: cosim extracted
+	$(PYTHON) tools/linearity.py --simulate
 
 # ============================================================================
 # Crossings of the specification's ranges, outside CI

@@ -23,6 +23,7 @@ alterparam code_set = $code_found
 alterparam bypass_set = 1
 reset
 noise v(lp_noise) iin_src dec 20 1k 20meg 1
+wrdata noise_spectrum.dat noise1.inoise_spectrum
 setplot noise2
 print all > noise_sources.txt
 let input_rms = inoise_total

@@ -6,12 +6,12 @@
 * 3e-4 in place of the configuration's 1e-4: the loop at tt reached the same
 * code and the same f0 to five digits, in 60% of the CPU time
 .option reltol=3e-4
-.param dv_cal=31.9m load_noisy=1 tone_start=1
+.param dv_cal=31.9m load_noisy=1 tone_start=1 tone_peak=5u
 .include benches/include/testbench.inc
 * search logic, built by make cosim; signoff puts the project root in $ROOT
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 * zero dc value; silent during the calibration
-iin_tone vcm iin dc 0 sin(0 5u 1meg {tone_start} 0 0)
+iin_tone vcm iin dc 0 sin(0 {tone_peak} 1meg {tone_start} 0 0)
 
 .control
 set tran_stop = 4.35u

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_responses.py    filter responses at the four Q settings
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+
+import numpy as np
+
+from curves import (NETLIST, OUTPUTS, MeasError, command, covers, deck_code, magnitude_db,
+                    make_folder, phase_deg, read_ac, read_log, relative, revision,
+                    run_folder, simulate_all, today, write_caption)
+
+Q_SETTINGS  = {0: 0.5, 1: 0.71, 2: 1.0, 3: 2.0}
+CORNER      = "tt"
+F_LOW       = 1e6
+F_HIGH      = 100e6
+DB_RANGE    = (-40.0, 12.0)
+COLOURS     = {"lp": "tab:blue", "bp": "tab:orange", "hp": "tab:green",
+               "bs": "tab:red", "ap": "tab:purple"}
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def folder(build, q_set):
+    return f"{build}/loop_q{q_set}"
+
+
+def collect(build, run_benches):
+    if run_benches:
+        jobs = [(command("loop", CORNER, folder(build, q), {"q_set": q}), f"{folder(build, q)}.log")
+                for q in Q_SETTINGS]
+        runs = simulate_all(jobs)
+    else:
+        runs = [read_log(f"{folder(build, q)}.log") for q in Q_SETTINGS]
+
+    results = []
+    for q_set, run in zip(Q_SETTINGS, runs):
+        if not run.figures and not run.reason().startswith("the post of bench loop exited"):
+            raise MeasError(f"loop at q_set {q_set} failed: {run.reason()}")
+        frequency, outputs = read_ac(run_folder(run.out, "loop") / "ac_cal.dat")
+        if not covers(frequency, F_LOW, F_HIGH):
+            raise MeasError(f"{run.out}: sweep does not cover {F_LOW:g} to {F_HIGH:g} Hz")
+
+        # The post fails at some Q settings while the deck itself is good, and
+        # signoff sim then prints no figure, so the code is read from the deck.
+        code = run.figures.get("code")
+        code_source = "printed by signoff sim"
+        if code is None:
+            code = deck_code(run.out, "loop")
+            code_source = "echoed by the deck, signoff sim printing no figures"
+        results.append({"q_set": q_set, "run": run, "frequency": frequency,
+                        "outputs": outputs, "code": int(round(code)),
+                        "code_source": code_source})
+    return results
+
+
+# ============================================================================
+# Figure
+# ============================================================================
+
+def draw(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.ticker import FuncFormatter
+
+    make_folder(path)
+    plt.rcParams.update({"font.size": 7, "axes.titlesize": 8, "lines.linewidth": 1.0})
+    megahertz = FuncFormatter(lambda value, _: f"{value:g}")
+    figure = plt.figure(figsize=(9.0, 6.0), dpi=100)
+    grid = figure.add_gridspec(2, 3, hspace=0.38, wspace=0.28,
+                               left=0.06, right=0.985, top=0.94, bottom=0.08)
+    slots = [grid[0, 0], grid[0, 1], grid[0, 2], grid[1, 0]]
+
+    for slot, result in zip(slots, results):
+        axes = figure.add_subplot(slot)
+        for name in OUTPUTS:
+            axes.semilogx(result["frequency"] / 1e6, magnitude_db(result["outputs"][name]),
+                          color=COLOURS[name], label=name)
+        axes.set_title(f"Q = {Q_SETTINGS[result['q_set']]:g} (q_set {result['q_set']}, "
+                       f"code {result['code']})")
+        axes.set_xlim(F_LOW / 1e6, F_HIGH / 1e6)
+        axes.xaxis.set_major_formatter(megahertz)
+        axes.set_ylim(*DB_RANGE)
+        axes.set_xlabel("frequency (MHz)")
+        axes.set_ylabel("current gain (dB)")
+        axes.grid(True, which="both", linewidth=0.3)
+        if result is results[0]:
+            axes.legend(loc="lower left", ncol=2, fontsize=6)
+
+    axes = figure.add_subplot(grid[1, 1:])
+    lowest = 0.0
+    for result in results:
+        phase = phase_deg(result["outputs"]["ap"])
+        lowest = min(lowest, float(phase.min()))
+        axes.semilogx(result["frequency"] / 1e6, phase,
+                      label=f"Q = {Q_SETTINGS[result['q_set']]:g}")
+    axes.set_title("all-pass phase")
+    axes.set_xlim(F_LOW / 1e6, F_HIGH / 1e6)
+    axes.xaxis.set_major_formatter(megahertz)
+    axes.set_yticks(np.arange(90.0 * np.floor(lowest / 90.0), 1.0, 90.0))
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("phase (deg)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=6)
+
+    figure.savefig(path, dpi=100, pil_kwargs={"optimize": True})
+    plt.close(figure)
+
+
+def fitted(figures):
+    if "f0_mhz" in figures and "q_bp" in figures:
+        return f", f0 {figures['f0_mhz']:.4g} MHz, Q {figures['q_bp']:.3g}"
+    return ""
+
+
+def caption(results, png, path):
+    lines = [
+        f"Figure: {relative(png)}",
+        "Magnitude of the lp, bp, hp, bs and ap output currents against the 1 A AC input,",
+        "and the phase of the ap current, after calibration with the code held.",
+        "",
+        f"Source:  loop bench, ac_cal.dat, corner {CORNER}, no mismatch",
+        f"Netlist: {NETLIST}",
+        f"Commit:  {revision()}",
+        f"Date:    {today()}",
+        "",
+        "The loop bench's rows are written for the Q setting of 1, so a run at another",
+        "setting can miss them, and its band-pass fit can fail at the lower Q settings",
+        "while the AC data is complete. f0 and Q are the bench's band-pass fit where it",
+        "printed them.",
+        "",
+        "Runs:",
+    ]
+    for result in results:
+        run = result["run"]
+        lines += [
+            f"  q_set {result['q_set']} (Q {Q_SETTINGS[result['q_set']]:g}): code {result['code']} "
+            f"({result['code_source']}){fitted(run.figures)}",
+            f"    {run.command}",
+            f"    exit status {run.status}" + (f" ({run.reason()})" if run.status != 0 else ""),
+        ]
+    write_caption(path, "tools/plot_responses.py", lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="plot_responses",
+                                     description="filter responses from the loop bench at tt")
+    parser.add_argument("--build", default="build/curves", help="run folders (default %(default)s)")
+    parser.add_argument("--simulate", action="store_true",
+                        help="run the loop bench for each q_set first, two at a time")
+    parser.add_argument("--png", default="doc/plots/responses.png")
+    parser.add_argument("--caption", default="doc/plots/responses.txt")
+    arguments = parser.parse_args(argv)
+
+    try:
+        results = collect(arguments.build, arguments.simulate)
+        draw(results, arguments.png)
+        caption(results, arguments.png, arguments.caption)
+    except MeasError as error:
+        print(f"plot_responses: error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {arguments.png} and {arguments.caption}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
