@@ -71,7 +71,6 @@ def lead_deck(core):
     """The phase leads with C1 and C2 behind them, cut from the extracted core."""
     devices = [rename(device, LEAD_KEEP, "vss") for device in core.touching(LEAD_NODES)]
     wiring = wiring_lines(core, LEAD_NODES, LEAD_KEEP, "vss", "cw")
-    mims = {}
     lines = [".option num_threads=1", DAC,
              "xlead vdd 0 v1 v2 vcm vtail c1top c2top vzg lead_part",
              "vv1 v1 0 dc 1.0 ac 0",
@@ -83,7 +82,6 @@ def lead_deck(core):
                  and device.nodes[0] == top]
         if not units:
             raise ModelError(f"core: no MIM units on {top}")
-        mims[top] = len(units)
         lines.append(f"vmim_{top} mim_{top} 0 dc 0.9 ac 0")
         for index, device in enumerate(units):
             fields = device.line.split()
@@ -110,7 +108,38 @@ def lead_deck(core):
         lines.append(f"echo \"mim_{top}_ff = $&c\"")
         lines.append(f"alter vmim_{top} ac = 0")
     lines.append(".endc")
-    return "\n".join(lines) + "\n", mims
+    return "\n".join(lines) + "\n"
+
+
+# The OTA deck wires OTA1, OTA2 with its six legs, and OTA3 with its tap as
+# the core does, under the core's instance names, so every net that the
+# drawn core extracts inside them takes its capacitance here, in place of the
+# schematic's wire estimates. Couplings are counted to ground.
+OTA_INSTANCES = ("xota1", "xota2", "xota3", "xtap3", "xleg_o2_v1", "xleg_o2_bp", "xleg_o2_hp",
+                 "xleg_o2_bs", "xleg_o2_ap1", "xleg_o2_ap2")
+OTA_LINES     = ("na_1", "pa_2", "pb_2", "na_2", "nb_2", "na_3")
+OTA_ESTIMATE  = 3e-15
+
+
+def ota_deck(core):
+    nodes = {node for first, second, _ in core.wiring for node in (first, second)}
+    lines = []
+    for node in sorted(nodes):
+        if node in OTA_LINES:
+            extra = core.wiring_capacitance(node) - OTA_ESTIMATE
+            if extra > 0:
+                lines.append(f"cx_{node} {node} 0 {extra:.6g}")
+            continue
+        owner = next((name for name in sorted(OTA_INSTANCES, key=len, reverse=True)
+                      if node.startswith(name + "_")), None)
+        if owner:
+            inner = node[len(owner) + 1:]
+            lines.append(f"cx_{node} {owner}.{inner} 0 {core.wiring_capacitance(node):.6g}")
+    if not any(line.startswith("cx_xota1_") for line in lines):
+        raise ModelError("core: no extracted nets inside OTA1")
+    text = body("benches/ota.sp")
+    at = text.index(".control")
+    return text[:at] + "* extracted wiring of the drawn core\n" + "\n".join(lines) + "\n\n" + text[at:]
 
 
 # ============================================================================
@@ -174,15 +203,15 @@ def copy_at(tables, swing_table, base, code):
 # ============================================================================
 
 class Model:
-    def __init__(self, ota, lead, spread, tables, swing, core_netlist, base, mims):
+    def __init__(self, ota, lead, tables, swing, core_netlist, base):
         self.base = base
         source = "ota deck"
         self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
         self.gm3 = code_table(ota, r"gm3_code(\d+)_us", base, source)
         self.gm2 = code_table(ota, r"gm2_q2_code(\d+)_us", base, source)
-        self.tau1 = code_table(ota, r"tau1_code(\d+)_ns", base, source, log=False)
-        self.tau2 = code_table(ota, r"tau2_q2_code(\d+)_ns", base, source, log=False)
-        self.tau3 = code_table(ota, r"tau3_code(\d+)_ns", base, source, log=False)
+        self.tau1 = code_table(ota, r"tau1_code(\d+)_ns", base, source)
+        self.tau2 = code_table(ota, r"tau2_q2_code(\d+)_ns", base, source)
+        self.tau3 = code_table(ota, r"tau3_code(\d+)_ns", base, source)
 
         source = "lead deck"
         self.lead1 = code_table(lead, r"lead1_code(\d+)_ohm", base, source, log=False)
@@ -197,7 +226,6 @@ class Model:
         self.c_fall = self.replica_capacitance(lead, core_netlist, "cr2")
 
         self.tables, self.swing = tables, swing
-        self.spread = spread
         self.linear = {}
 
     @staticmethod
@@ -240,7 +268,7 @@ def sigma(values, source):
     return float(np.std(values, ddof=1))
 
 
-def draws(model, spread, code_nominal):
+def draws(model, spread):
     matched = [value for name, value in spread.items() if name.startswith("matched_swing")]
     fast = [value for name, value in spread.items() if name.startswith("fast_swing")]
     offsets = [value for name, value in spread.items() if name.startswith("comparator_offset")]
@@ -286,27 +314,27 @@ def main():
     runner = Runner(Path(env["SIGNOFF_DIR"]) / "model", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
     # block decks
-    ota, _ = runner.run("ota", body("benches/ota.sp"))
+    ota, _ = runner.run("ota", ota_deck(core_netlist))
     pair_text = re.sub(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body("benches/model/pair.sp"), count=1)
     pair, pair_folder = runner.run("pair", pair_text)
     need(pair, "pair_done", "pair deck")
     tables, swing = copy_tables(pair_folder)
-    lead_text, _ = lead_deck(core_netlist)
-    lead, _ = runner.run("lead", lead_text)
+    lead, _ = runner.run("lead", lead_deck(core_netlist))
     spread_text = re.sub(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body("benches/model/spread_gm.sp"), count=1)
     spread, _ = runner.run("spread_gm", spread_text, mismatch=True)
     offsets, _ = runner.run("spread_comparator", body("benches/model/spread_comparator.sp"), mismatch=True)
     spread.update(offsets)
 
     # calibration and filter
-    model = Model(ota, lead, spread, tables, swing, core_netlist, base, None)
+    model = Model(ota, lead, tables, swing, core_netlist, base)
     code = model.calibrate()
     point = search.running_point(code)
     core = model.core(point)
     f0 = biquad.f0(core)
     q_bp = biquad.q(core)
+    f0_exact, q_exact = biquad.exact_pole(core)
     uncalibrated = biquad.f0(model.core(32))
-    results, sigma_matched, sigma_fast, sigma_offset = draws(model, spread, code)
+    results, sigma_matched, sigma_fast, sigma_offset = draws(model, spread)
     error = results[:, 1] / F_TARGET - 1
     spread_3sigma = 3 * np.std(results[:, 1], ddof=1) / np.mean(results[:, 1]) * 100
     within = np.mean(np.abs(error) <= WINDOW) * 100
@@ -331,6 +359,8 @@ def main():
     print(f"f0_mhz = {f0 / 1e6:.6g}")
     print(f"q_bp = {q_bp:.6g}")
     print(f"f0_uncal_mhz = {uncalibrated / 1e6:.6g}")
+    print(f"f0_exact_mhz = {f0_exact / 1e6:.6g}")
+    print(f"q_exact = {q_exact:.6g}")
     print(f"f0_first_order_pct = {(biquad.first_order_f0_factor(core) - 1) * 100:.6g}")
     print(f"f0_second_order_pct = {(biquad.second_order_f0_factor(core) - 1) * 100:.6g}")
     print(f"f0_spread_3sigma_pct = {spread_3sigma:.6g}")

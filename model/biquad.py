@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # biquad.py    pole frequency and Q of the gm-C biquad
 # ----------------------------------------------------------------------------
+import cmath
 import math
 from dataclasses import dataclass
 
@@ -71,6 +72,42 @@ def q(core):
     if lead <= 0.0 or damping <= 0.0:
         raise ValueError("delays leave the biquad undamped")
     return 1.0 / damping
+
+
+# ============================================================================
+# Exact root of the delayed denominator
+# ============================================================================
+# Y1 Y2 + gm2 e^(-s tau2) Y2 + gm1 gm3 e^(-s (tau1 + tau3)) = 0 with each
+# capacitor behind its lead, Y = s C / (1 + s tauz), solved by Newton's method
+# from the ideal pole. The first-order formulas above are its expansion.
+
+NEWTON_STEPS = 60
+
+
+def denominator(core, s):
+    y1 = s * core.c1 / (1 + s * core.tauz1)
+    y2 = s * core.c2 / (1 + s * core.tauz2)
+    return (y1 * y2 + core.gm2 * cmath.exp(-s * core.tau2) * y2
+            + core.gm1 * core.gm3 * cmath.exp(-s * (core.tau1 + core.tau3)))
+
+
+def exact_pole(core):
+    """(f0, Q) of the root of the delayed denominator nearest the ideal pole."""
+    w0 = ideal_w0(core)
+    k = ideal_k(core)
+    s = complex(-w0 * k / 2, w0 * math.sqrt(max(1 - k * k / 4, 1e-6)))
+    for _ in range(NEWTON_STEPS):
+        step = 1e-6 * abs(s)
+        slope = (denominator(core, s + step) - denominator(core, s - step)) / (2 * step)
+        change = denominator(core, s) / slope
+        s -= change
+        if abs(change) < 1e-12 * abs(s):
+            break
+    else:
+        raise ValueError("the delayed denominator has no root near the ideal pole")
+    if s.real >= 0:
+        raise ValueError("the delayed denominator has a root in the right half plane")
+    return abs(s) / (2 * math.pi), abs(s) / (-2 * s.real)
 
 
 # ============================================================================

@@ -2,7 +2,6 @@
 # netlist.py    node capacitances and parts of the extracted core
 # ----------------------------------------------------------------------------
 import re
-from collections import defaultdict
 from dataclasses import dataclass, field
 
 from model.tables import ModelError
@@ -108,9 +107,3 @@ def wiring_lines(subcircuit, nodes, keep, ground, prefix):
                 lines.append(f"{prefix}{index} {a} {b} {value:.6g}")
     return lines
 
-
-def summed(groups):
-    total = defaultdict(float)
-    for node, value in groups:
-        total[node] += value
-    return dict(total)

@@ -62,6 +62,19 @@ def test_second_order_term():
     assert factor == pytest.approx(1 + w0 ** 2 * loop ** 2 / 4, rel=1e-12)
 
 
+def test_exact_pole_without_delays():
+    for gm2 in (GM, GM / 2, 2 * GM):
+        f0, quality = biquad.exact_pole(core(gm2=gm2))
+        assert f0 == pytest.approx(GM / (2 * math.pi * C), rel=1e-9)
+        assert quality == pytest.approx(GM / gm2, rel=1e-9)
+
+
+def test_exact_pole_follows_first_order_for_small_delay():
+    small = core(tau2=0.05e-9)
+    f0, _ = biquad.exact_pole(small)
+    assert f0 / biquad.f0(core()) - 1 == pytest.approx(biquad.first_order_f0_factor(small) - 1, rel=0.02)
+
+
 def test_undamped_biquad_fails():
     with pytest.raises(ValueError):
         biquad.q(core(tau1=10e-9, tau3=10e-9))
