@@ -33,7 +33,8 @@ WINDOW           = 0.04
 
 LEAD_NODES = ("c1top", "c2top", "vzg")
 LEAD_KEEP  = {"vdd", "vss", "v1", "v2", "vcm", "vtail", "c1top", "c2top", "vzg"}
-COPY_NODES = {"cr": ("cp", "cpj", "cn", "cnj"), "cr2": ("cp", "cpj", "cn", "cnj")}
+COPY_NODES = ("cp", "cpj", "cn", "cnj")
+REPLICA_NODES = ("cr", "cr2") + COPY_NODES
 
 
 # ============================================================================
@@ -87,6 +88,22 @@ def lead_deck(core):
             fields = device.line.split()
             lines.append(" ".join([f"xmim_{top}_{index}", f"mim_{top}", "0"] + fields[3:]))
 
+    # devices on the replica's nodes, each node alone with every other net at
+    # mid-ramp, for the junction and overlap capacitance that the wiring leaves out
+    lines.append("vmid mid 0 0.9")
+    for node in REPLICA_NODES:
+        parts = [device for device in core.touching([node]) if not device.model.endswith("cap_mim_m3_1")]
+        if not parts:
+            raise ModelError(f"core: no devices on {node}")
+        lines.append(f"vdev_{node} dev_{node} 0 dc 0.9 ac 0")
+        for device in parts:
+            fields = device.line.split()
+            count = len(device.nodes)
+            nodes = [f"dev_{node}" if net == node else net if net in ("vdd", "vss") else "mid"
+                     for net in fields[1:1 + count]]
+            nodes = ["0" if net == "vss" else net for net in nodes]
+            lines.append(" ".join([f"{fields[0]}_{node}"] + nodes + fields[1 + count:]))
+
     lines += [".subckt lead_part vdd vss v1 v2 vcm vtail c1top c2top vzg", *devices, *wiring, ".ends"]
     lines.append(".control")
     lines.append("foreach code " + " ".join(str(code) for code in LEAD_CODES))
@@ -107,6 +124,12 @@ def lead_deck(core):
         lines.append(f"let c = imag(-i(vmim_{top})) * 1e15 / (2 * pi * 1e6)")
         lines.append(f"echo \"mim_{top}_ff = $&c\"")
         lines.append(f"alter vmim_{top} ac = 0")
+    for node in REPLICA_NODES:
+        lines.append(f"alter vdev_{node} ac = 1")
+        lines.append("destroy all\nac lin 1 1meg 1meg")
+        lines.append(f"let c = imag(-i(vdev_{node})) * 1e15 / (2 * pi * 1e6)")
+        lines.append(f"echo \"devices_{node}_ff = $&c\"")
+        lines.append(f"alter vdev_{node} ac = 0")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -231,9 +254,10 @@ class Model:
     @staticmethod
     def replica_capacitance(lead, core_netlist, top):
         # each copy's output nodes ride on the capacitor for one half
-        copies = sum(core_netlist.wiring_capacitance(node) for node in COPY_NODES[top]) / 2
-        return (need(lead, f"mim_{top}_ff", "lead deck") * 1e-15
-                + core_netlist.wiring_capacitance(top) + copies)
+        def node(name):
+            return core_netlist.wiring_capacitance(name) + need(lead, f"devices_{name}_ff", "lead deck") * 1e-15
+        copies = sum(node(name) for name in COPY_NODES) / 2
+        return need(lead, f"mim_{top}_ff", "lead deck") * 1e-15 + node(top) + copies
 
     def core(self, point):
         tauz1 = self.lead1(point) * self.branch1(point) * 1e-15

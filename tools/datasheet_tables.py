@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# datasheet_tables.py    results table of the datasheet from a signoff run
+# ----------------------------------------------------------------------------
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+# where each bench's figures come from
+SOURCES = {
+    "loop": "extracted", "thd": "extracted", "noise": "extracted", "power": "extracted",
+    "replica": "extracted", "search": "extracted", "qspread": "extracted", "core": "extracted",
+    "stability": "schematic", "comp": "schematic", "span": "schematic", "leg": "schematic",
+    "ota": "schematic", "model": "model", "logic": "RTL", "flow": "flow",
+}
+
+
+class TableError(Exception):
+    pass
+
+
+# ============================================================================
+# Input
+# ============================================================================
+
+def read_rows(configs):
+    """Every [[spec]] row of the configurations and the files they include."""
+    rows = {}
+    for config in configs:
+        for path in (config, *included(config)):
+            data = tomllib.loads(Path(path).read_text())
+            for row in data.get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def included(config):
+    data = tomllib.loads(Path(config).read_text())
+    return [ROOT / data["include"]] if "include" in data else []
+
+
+def read_values(path):
+    """(row, corner) -> values, from a run's values.csv."""
+    values = defaultdict(list)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise TableError(f"{path}: not a values table")
+            for record in reader:
+                corner = corner_of(record["where"], path)
+                try:
+                    values[(record["row"], corner)].append(float(record["value"]))
+                except ValueError:
+                    raise TableError(f"{path}: '{record['value']}' is not a number") from None
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    return values
+
+
+def corner_of(where, path):
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if where == corner or re.match(rf"^{corner}\b|^{corner}[^a-z]", where):
+            return corner
+    raise TableError(f"{path}: no corner in '{where}'")
+
+
+# ============================================================================
+# Table
+# ============================================================================
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f"at least {low:g}{unit}"
+    if high is not None:
+        return f"at most {high:g}{unit}"
+    return "reported"
+
+
+def margin(row, numbers):
+    """Least distance inside the limits over all values; negative where missed."""
+    distances = []
+    for value in numbers:
+        if row.get("min") is not None:
+            distances.append(value - row["min"])
+        if row.get("max") is not None:
+            distances.append(row["max"] - value)
+    return min(distances) if distances else None
+
+
+def cell(numbers):
+    if not numbers:
+        return "no value"
+    if len(numbers) == 1:
+        return f"{numbers[0]:.4g}"
+    return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)})"
+
+
+def table(rows, values, status):
+    header = ["Row", "Limit", *CORNERS, "Margin", "Source", "Status"]
+    lines = []
+    for name, row in rows.items():
+        corners = row.get("corners", list(CORNERS))
+        cells, everything = [], []
+        for corner in CORNERS:
+            numbers = values.get((name, corner), [])
+            everything += numbers
+            cells.append(cell(numbers) if corner in corners else "")
+        bench = row["figure"].split(".")[0]
+        found = margin(row, everything)
+        lines.append([name, limit_text(row), *cells,
+                      "" if found is None else f"{found:.3g}",
+                      SOURCES.get(bench, bench), status.get(name, "")])
+    return header, lines
+
+
+def read_status(path):
+    """Row status from the run's table.md, keyed by the row's words."""
+    status = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines()[2:]:
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if len(fields) != 8:
+            raise TableError(f"{path}: cannot read '{line[:60]}'")
+        status[fields[0]] = fields[7]
+    return status
+
+
+def rst(header, lines):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(item.ljust(width) for item, width in zip(header, widths)), rule]
+    text += ["  ".join(str(item).ljust(width) for item, width in zip(line, widths)).rstrip() for line in lines]
+    text.append(rule)
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="build/signoff folder of the run")
+    parser.add_argument("--run-name", required=True, help="the run, as the table caption names it")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "results.rst"))
+    args = parser.parse_args(argv)
+
+    sections = []
+    for config in ("llanotune", "core"):
+        folder = Path(args.run) / config / "spec"
+        rows = read_rows([ROOT / "signoff" / f"{config}.toml"])
+        values = read_values(folder / "values.csv")
+        words = read_status(folder / "table.md")
+        status = {name: words.get(row.get("about") or name, "") for name, row in rows.items()}
+        header, lines = table(rows, values, status)
+        sections.append((config, rst(header, lines)))
+
+    text = [f".. generated by tools/datasheet_tables.py from {args.run_name}; do not edit\n"]
+    for config, body in sections:
+        text += [f"\nConfiguration signoff/{config}.toml:\n\n", body]
+    Path(args.out).write_text("".join(text))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TableError as error:
+        print(f"datasheet_tables: {error}", file=sys.stderr)
+        sys.exit(1)
