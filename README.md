@@ -80,8 +80,11 @@ The following commands do all the set-up and running on a machine with the tools
 | `make picture` | remakes doc/layout-core.png from that GDS |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI; results are in doc/crossings.rst |
 | `make netlists` | types out the generated netlists (bias_dac, ota_core_fast, core) |
+| `make flow` | takes cal_ctrl through the kit's stock OpenROAD flow on sky130hd into build/flow, at the slow and fast Liberty corners with a 5% derate at 50 MHz, and prints the violation count and the worst setup and hold slack; the flow's own LVS step is left out, because its deck cannot read a resistor of the standard cells' CDL |
+| `make curves` | runs the loop bench at tt for the four Q settings and the noise bench at tt and ss_hot, and draws doc/plots/responses.png and doc/plots/noise.png with their captions (needs matplotlib, outside CI) |
+| `make linearity` | runs the thd bench at tt and ff_cold for tone peaks of 1, 2.5, 5 and 7.5 uA, and writes doc/linearity.csv and doc/plots/linearity.png (needs matplotlib, outside CI) |
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification over corners and mismatch, and DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, Netgen and KLayout for the layout checks, Python 3 with numpy, pytest and gdstk, and the sky130A kit under PDK_ROOT. .ci/run installs the Debian and PyPI packages.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification over corners and mismatch, and DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, Netgen and KLayout for the layout checks, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys for the logic's flow, Python 3 with numpy, pytest and gdstk (and matplotlib for the curves outside CI), and the sky130A kit under PDK_ROOT. .ci/run installs the Debian and PyPI packages.
 
 ## 4 Layout of the repository
 
@@ -92,8 +95,10 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 | rtl/ | cal_ctrl (search sequencer and SAR register) and its co-simulation wrapper |
 | benches/ | plain ngspice decks, one per row group, and the logic bench |
 | meas/ | measurement code: fitted f0 and Q, replica tracking, Q spread, FFT THD, noise table |
-| tools/ | gm/ID sweep, netlist generators and the reduction of the extracted core |
+| model/ | the Python model of errors and noise: biquad equations, replica ramps, the search, its block decks' runner and the model bench |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for cal_ctrl, and the reading of its reports |
+| tools/ | gm/ID sweep, netlist generators, the reduction of the extracted core, the datasheet's curves and results table |
 | signoff/ | configurations of the whole circuit and of the drawn core, the copy of the locked limits, pending list |
 | crossings/ | configuration of the crossings runs, outside CI |
-| doc/ | design review table, OTA table, crossings results, design notes and the layout picture |
+| doc/ | the datasheet (doc/datasheet.rst) with its plots and results table, design review table, OTA table, crossings results, linearity record, design notes and the layout picture |
 | tests/ | pytest tests, logic testbenches, planted faults |
