@@ -70,6 +70,12 @@ class Runner:
             if not path.is_file():
                 raise ModelError(f"{path}: no such file")
 
+        # signoff's start-up file sets the compatibility mode in which every
+        # bench runs; without it the fast cell's gm reads about 30% low
+        start_up = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+        if not start_up.is_file() or "ngbehavior" not in start_up.read_text():
+            raise ModelError("no signoff start-up file in SPICE_USERINIT_DIR; run the model through signoff")
+
     def run(self, name, text, mismatch=False):
         """Run one deck in a folder of its own; return its figures and folder."""
         folder = self.folder / name
