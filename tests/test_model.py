@@ -201,3 +201,21 @@ def test_netlist_capacitances():
 def test_garbled_netlist_fails(text):
     with pytest.raises(ModelError):
         read_subcircuit(text, "core", "case")
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def test_runner_needs_signoff_start_up(tmp_path, monkeypatch):
+    from model.decks import Runner
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(ModelError):
+        Runner(tmp_path / "run", header, netlist)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    Runner(tmp_path / "run", header, netlist)
+    with pytest.raises(ModelError):
+        Runner(tmp_path / "run", header, tmp_path / "none.spice")
