@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1800
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SEED_MISMATCH = 11
-SPICE_OPTIONS = "reltol=1e-4"
 
 
 # ============================================================================
@@ -51,7 +50,7 @@ def mismatch_header(header_text):
     text, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", header_text)
     if count != 1:
         raise ModelError("header: no MC_MM_SWITCH=0 line to switch on")
-    text, count = re.subn(r"(?m)^\.option seed=\S*\s*$", f".option seed={SEED_MISMATCH}", text)
+    text, count = re.subn(r"(?m)^(\.option .*\bseed=)\d+", rf"\g<1>{SEED_MISMATCH}", text)
     if count != 1:
         raise ModelError("header: no seed line")
     return text
@@ -85,10 +84,7 @@ class Runner:
             header = folder / "header.spice"
             header.write_text(mismatch_header(self.header.read_text()))
         deck = folder / "run.sp"
-        # the configuration's simulator option, which signoff puts in plain
-        # decks but not in a command bench's header
-        deck.write_text(f"* model {name}\n.include {header}\n.option {SPICE_OPTIONS}\n"
-                        f".include {self.netlist}\n{text}.end\n")
+        deck.write_text(f"* model {name}\n.include {header}\n.include {self.netlist}\n{text}.end\n")
         log = folder / "run.log"
         try:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,

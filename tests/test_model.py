@@ -219,3 +219,13 @@ def test_runner_needs_signoff_start_up(tmp_path, monkeypatch):
     Runner(tmp_path / "run", header, netlist)
     with pytest.raises(ModelError):
         Runner(tmp_path / "run", header, tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("options", ["", " reltol=1e-4"])
+def test_mismatch_header(options):
+    from model.decks import SEED_MISMATCH, mismatch_header
+    text = mismatch_header(f".param MC_MM_SWITCH=0\n.option seed=1{options}\n.temp 27\n")
+    assert ".param MC_MM_SWITCH=1" in text
+    assert f".option seed={SEED_MISMATCH}{options}" in text
+    with pytest.raises(ModelError):
+        mismatch_header(".option seed=1\n")
