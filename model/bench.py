@@ -401,7 +401,9 @@ def main():
     print(f"loop_code = {loop_code:.0f}")
     print(f"loop_f0_mhz = {loop_f0:.6g}")
     print("model against the transistors:")
-    print(f"f0_error_pct = {(f0 / 1e6 / loop_f0 - 1) * 100:.6g}")
+    error_pct = (f0 / 1e6 / loop_f0 - 1) * 100
+    print(f"f0_error_signed_pct = {error_pct:.6g}")
+    print(f"f0_error_pct = {abs(error_pct):.6g}")
 
 
 if __name__ == "__main__":

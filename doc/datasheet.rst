@@ -1,0 +1,318 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    llanotune calibrated biquad datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================================
+Llanotune self-calibrating current-mode biquad, SKY130
+=====================================================
+
+1 Description
+=============
+
+Llanotune is a current-mode universal biquad for the analog baseband of a
+low-IF receiver. One input current gives low-pass, band-pass, high-pass, notch
+and all-pass output currents at once. The pole frequency is 10 MHz and is set
+at every reset release by an on-chip calibration, so no part is trimmed at
+test.
+
+The core is a two-integrator loop of four single-ended OTAs on two grounded
+MIM capacitors. OTA1, OTA3 and the two replica OTAs are one matched cell, a
+degenerated lvt NMOS pair folded into PMOS sources. The follower OTA_in and
+the damping OTA2 are a small fast cell whose output legs copy the currents to
+the pins. Q is set by q_sel through the diode units of OTA2. A phase lead in
+series with each capacitor (a PMOS device in triode, gated from a diode at vcm
+that follows the calibrated current) takes up the OTAs' delays.
+
+The calibration integrates a differential reference onto two replica
+capacitors for 16 clocks, with the input and the copies swapped at the half,
+so the OTA offset and the copies' static currents cancel. A StrongARM
+comparator judges the two ramps against the bench's start levels, and a
+6-bit successive-approximation search (cal_ctrl) sets the DAC code that scales
+the tail and fold currents of every OTA. A half-LSB leg turns on with
+cal_done, so the core runs within half a step of the target.
+
+The block diagram below shows the signal path and the calibration loop.
+
+::
+
+   iin ─► OTA_in ──(+Iin copies)──► v1 ──► OTA1 ──► v2        C1 + lead1 on v1, C2 + lead2 on v2
+            │  (follower)            ▲ ▲              │
+            │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1; lp, hp taps)
+            │                        └──── OTA2 ◄── v1   (damping k·gm = gm/Q, bp copy)
+            └─► copies summed at pins: lp bp hp bs ap
+
+   ibias (PTAT) ─► bias_dac (6 bit + half-LSB leg) ─► tails and fold sources of every OTA
+
+   vcalp/vcaln ─► swap ─► OTA_rp ─► copy+ ─┐ swap ┌─► Cr  (from vrst, rises 0.6 V) ─┐ sample
+                      └─► OTA_rn ─► copy− ─┘      └─► Cr2 (from vthr, falls 0.6 V) ─┴► StrongARM ─► cal_ctrl ─► code
+
+With node deviations written as primes, sC·v1' = Iin − k·gm·v1' − gm·v2' and
+sC·v2' = gm·v1'. The outputs are lp = gm·v2', bp = k·gm·v1',
+hp = Iin − bp − lp, bs = Iin − bp and ap = Iin − 2·bp, so ω0 = gm/C and
+Q = 1/k.
+
+2 Ports
+=======
+
+The top level (cells/llanotune.spice) has the ports in the following table.
+
+==========================  =========  ===================  ==================================================
+Port                        Direction  Level                Function
+==========================  =========  ===================  ==================================================
+vdd, vss                    supply     1.7 to 1.9 V         single supply for analog and logic
+iin                         input      current at vcm       signal input, follower node (0.35 pF on chip)
+lp, bp, hp, bs, ap          output     current into vcm     filter outputs, each loaded by the next stage
+vcm                         input      1.0 V                signal common mode, OTA reference, lead bias
+vrst, vthr                  input      0.6 V, 1.2 V         replica start levels, 0.6 V apart
+vcalp, vcaln                input      vcm ± 15.95 mV       calibration input, dV = 31.9 mV
+ibias                       input      10 µA at 27 °C       master bias, proportional to absolute temperature
+clk                         input      50 MHz               calibration clock
+rst_n                       input      logic                active low; the search starts at its release
+q_sel1, q_sel0              input      logic                Q of 0.5, 0.71, 1 or 2 (00, 01, 10, 11)
+cal_bypass, code_in5..0     input      logic                hold code_in in place of the search result
+cal_done, code5..0          output     logic                calibration finished, code in use
+==========================  =========  ===================  ==================================================
+
+3 Operating conditions
+======================
+
+The figures in this datasheet hold under the conditions in the following
+table, which are also the testbench's conditions. The master bias must be
+PTAT, because the pairs run in moderate to weak inversion, where gm is close to
+I/(n·UT), and a constant bias would spread gm over temperature beyond the
+DAC's range.
+
+=============================  ======================================================
+Condition                      Value
+=============================  ======================================================
+supply                         1.7 to 1.9 V (1.8 V at tt, 1.7 V at ss, 1.9 V at ff)
+temperature                    −40 to 85 °C
+process corners                tt, ss with high resistance and capacitance, ff with low
+vcm, vrst, vthr                1.0, 0.6, 1.2 V, each through 100 Ω with 10 pF
+calibration input              31.9 mV differential about vcm, through 100 Ω with 10 pF
+ibias                          10 µA × T/300.15 K, with 10 MΩ in parallel
+clk                            50 MHz from a smooth source through 50 Ω
+input source                   current source with 1 MΩ and 0.2 pF in parallel
+output loads                   10 kΩ and 0.2 pF to vcm on every output
+signal                         5 µA peak (3.54 µA rms) input current
+=============================  ======================================================
+
+The five corners of the specification are tt (1.8 V, 27 °C), ss_cold (1.7 V,
+−40 °C), ss_hot (1.7 V, 85 °C), ff_cold (1.9 V, −40 °C) and ff_hot (1.9 V,
+85 °C). Rows with mismatch take six fixed-seed samples at each corner, and the
+comparator's offset takes thirty.
+
+4 Results
+=========
+
+The table below gives every row at every corner, with its limit, its smallest
+margin over the corners and samples (negative where missed), and the source of
+its figures. Extracted means the drawn core extracted with capacitance only,
+its parallel fingers merged with their count kept, with the DAC, comparator,
+logic interface and kit cells as schematics. Schematic means a block bench on
+the cells' schematics with estimated wire loads. Model means the Python model
+of section 9. Where a row has mismatch samples, a cell gives the range and the
+count of samples that gave a value. A row with fewer values than samples lost
+the others to a failed fit, which counts as a miss.
+
+.. include:: results.rst
+
+The logic rows are judged once. The flow rows come from the stock OpenROAD
+flow of section 10, whose slow and fast corners are Liberty views of the kit.
+
+5 Calibration
+=============
+
+Calibration takes 165 clocks from reset release, six trials of 27 clocks and
+three clocks of start and finish, which is 3.3 µs at 50 MHz. The whole-circuit
+loop bench measures RUN_CAL_TIME from release to cal_done at every corner.
+
+The following table gives the codes that the calibration reaches and the pole
+frequency before and after it, from the loop bench (no mismatch).
+
+.. include:: results_calibration.rst
+
+Before calibration the code is 32. Across the corners the pole frequency at
+code 32 spreads over RUN_UNCAL_SPREAD, and after calibration over
+RUN_CAL_SPREAD. The span of the DAC (gm at codes 0 and 63 against code 32) is
+in the results table. A code step is 2 to 3% of f0 at the fast corners, where
+the code reached is lowest, so half a step is the largest systematic term of
+the f0 budget.
+
+6 Filter responses
+==================
+
+The figure below shows the five output currents against the input current at
+each Q setting, and the all-pass phase, after calibration at tt with the code
+held.
+
+.. figure:: plots/responses.png
+   :width: 100%
+
+   Output currents and all-pass phase at tt for the four Q settings, from the
+   loop bench with ``--at q_set=N`` on the extracted core (runs of
+   tools/plot_responses.py named in plots/responses.txt, commit 787d0a6 with
+   the noise and THD benches' parameter edits, code 26 in every run).
+
+At the setting of 1 the fitted f0 is 9.95 MHz and Q 1.04 in these runs. At
+the setting of 2 Q reads 2.49. At the settings of 0.5 and 0.71 the responses
+are not clean second-order shapes. At 0.5 a real root near 5 MHz lies below
+the pair and hp peaks near 20 MHz, and at 0.71 a third root lies within three
+times the pair. The fit of the loop bench gives no value there. OTA2's delay
+at those settings is 5 to 7 ns (the diode units that q_sel switches load its
+lines), which the C1 lead does not follow. This is the pending row
+f0_q_spread.
+
+7 Noise
+=======
+
+The noise is taken by ``.noise`` at the calibrated code, with the code held
+through cal_bypass and the clock stopped. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so the noise of the
+clocked circuit is an estimate from ``.noise`` of the held circuit. In use the
+clock may run on after calibration while the logic is idle; its coupling is
+not in these figures.
+
+.. figure:: plots/noise.png
+   :width: 70%
+
+   Input-referred current noise density at the low-pass output, tt and ss_hot,
+   from the noise bench on the extracted core (runs of tools/plot_noise.py
+   named in plots/noise.txt).
+
+The input-referred noise integrated from 1 kHz to 20 MHz is RUN_NOISE. The
+dynamic range is the 3.54 µA rms input over it. ngspice integrates each
+frequency step with the gain at its upper end, so its total runs about 9%
+above the integral of its own density where the gain falls (98.6 against
+90.6 nA at tt), and the dynamic range reads about 0.7 dB low.
+
+The following table gives the largest sources at tt, as shares of the
+integrated input noise power (noise bench, the run named in plots/noise.txt).
+Flicker noise is 15.7% of the total.
+
+==============================================  =====
+Source (device of the extracted core)           Share
+==============================================  =====
+OTA3 fold source, side a (pfet_01v8, 48/2)      10.3%
+OTA3 mirror diode, side a (nfet_01v8, 2/3.5)    5.8%
+OTA3 tail (nfet_01v8, 24/4)                     5.7%
+OTA3 lp/hp tap mirror (nfet_01v8, 2/3.5)        5.0%
+DAC fold sinks (two devices)                    8.6%
+OTA3 pair, side a and side b (lvt, 6/1)         7.2%
+==============================================  =====
+
+OTA3's devices dominate, because its taps are class A and see side a alone,
+so its tail, fold-source and mirror noise reaches lp unbalanced. The
+dynamic-range row is missed by about 13 dB; the attempts are in the notes on
+attempts 1 to 4 and on the dynamic range.
+
+8 Linearity
+===========
+
+The following table gives the low-pass THD (harmonics 2 to 10) of a 1 MHz
+tone against its peak amplitude, after calibration with the code held. It is
+recorded by ``make linearity`` outside CI (doc/linearity.csv, commit 787d0a6
+with the THD bench's amplitude parameter, extracted core, no mismatch).
+
+=========  ===========  ==========  ==============
+Peak (µA)  tt (code 26)  ff_cold     Limit at 5 µA
+                         (code 18)
+=========  ===========  ==========  ==============
+1.0        0.18%        0.34%
+2.5        0.45%        0.87%
+5.0        0.93%        1.96%       1% (ff_cold missed)
+7.5        1.50%        3.68%
+=========  ===========  ==========  ==============
+
+.. figure:: plots/linearity.png
+   :width: 60%
+
+   Low-pass THD against peak input at tt and ff_cold (tools/linearity.py, the
+   runs named in plots/linearity.txt).
+
+At ff_cold the code reached is 18, where OTA3's class-A taps carry the least
+current and their second harmonic rises.
+
+9 Model
+=======
+
+The Python model (model/) predicts the calibrated f0 from the blocks, runs the
+same search as cal_ctrl over mismatch draws, and is compared with the
+transistors at each corner. The model bench simulates its blocks through the
+corner's header and netlist and, in the same run, the whole-circuit loop once.
+
+Its inputs are the following, each from a deck run at the same corner:
+
+* gm and effective delay at 10 MHz of OTA1, OTA2 (at each Q setting) and OTA3
+  at codes 0, 16, 32, 48 and 63 (benches/ota.sp), with every net inside them
+  given the capacitance that the drawn core extracts,
+* the copy current of the matched cell against its output level for both
+  signs of the calibration input (benches/model/pair.sp), which carries the
+  pair's compression at dV and the copy's output conductance,
+* the resistance of each lead and the capacitance behind it, cut from the
+  extracted core with the lead-gate bias (a deck typed out by model/bench.py),
+  and the MIM arrays of Cr and Cr2,
+* the wiring capacitance of v1, v2, Cr, Cr2 and the copy nodes, read from the
+  extracted netlist,
+* the gm spread of 16 matched and 8 fast cells and the offset spread of 12
+  comparators under the kit's mismatch (benches/model/spread_gm.sp and
+  spread_comparator.sp, typed out by model/gen_spread.py),
+* the input-referred noise from ``.noise`` at the model's code
+  (benches/model/noise.sp).
+
+The pole frequency and Q follow the first-order formulas with the
+second-order term::
+
+    f0  = (√(gm1·gm3/(C1·C2))/2π) · (1 + k·ω0·(τ2 − τz1)/2) · (1 + ω0²·(½(τ1 + τ3)² − τz1·τz2)/2)
+    1/Q = [k − ω0·(τ1 + τ3 − τz1 − τz2)] / √(1 + k·ω0·(τz1 − τ2))
+
+where τz = R_lead·C. The replica's two ramps are integrated through the copy
+tables with their capacitances, and the comparator judges their sum. Each of
+1000 draws (seed 20261225) gives the replica copies, OTA1 and OTA3 a gm error
+and the comparator an offset, runs the six-trial search, and takes f0 at the
+code reached plus the half-LSB leg. The model also prints the exact root of
+the delayed denominator, which the first-order formulas expand.
+
+The following table gives the model against the transistors at each corner
+(model bench).
+
+.. include:: results_model.rst
+
+RUN_MODEL_TEXT
+
+10 Logic and flow
+=================
+
+cal_ctrl passes its self-checking search bench (every target code against the
+bench's own model of the search) and the reset test in Icarus, which fails on
+any unknown output. ``make flow`` takes it through the kit's stock
+OpenROAD-flow-scripts on sky130hd at 50 MHz with the kit's slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty as its two corners and a 5%
+derate. The flow's own LVS step is not run, because its deck cannot read a
+resistor of the standard cells' CDL. The following table gives the flow's
+figures.
+
+RUN_FLOW_TABLE
+
+11 Layout
+=========
+
+The core (biquad and replica with their capacitors) is drawn by
+layout/core.py in gdstk from its netlist. Input pairs are common-centroid,
+mirror diodes and their legs are interdigitated with dummies, and C1, C2, Cr
+and Cr2 are columns of one array of equal MIM units, with the replica's columns
+beside the core's. The drawn core passes DRC with zero errors and matches its
+schematic in LVS (signoff/core.toml). Its area is 77,179 µm².
+
+.. figure:: layout-core.png
+   :width: 80%
+
+   The drawn core (make picture).
+
+12 Rows still open
+==================
+
+The following table gives every row that is still missed, with its best
+figure and the reason. signoff/pending holds the same list, which CI prints.
+
+RUN_PENDING_TABLE
