@@ -184,7 +184,7 @@ def corner_table(run, bench, logs, columns):
 CALIBRATION = [("code", "{:.0f}"), ("cal_time_us", "{:.3g}"), ("f0_mhz", "{:.4g}"), ("q_bp", "{:.3g}"),
                ("f0_uncal_mhz", "{:.4g}")]
 MODEL = [("code", "{:.0f}"), ("f0_mhz", "{:.4g}"), ("f0_exact_mhz", "{:.4g}"), ("q_bp", "{:.3g}"),
-         ("loop_code", "{:.0f}"), ("loop_f0_mhz", "{:.4g}"), ("f0_error_pct", "{:.2f}"),
+         ("loop_code", "{:.0f}"), ("loop_f0_mhz", "{:.4g}"), ("f0_error_signed_pct", "{:+.2f}"),
          ("f0_spread_3sigma_pct", "{:.2f}"), ("f0_within_4pct_pct", "{:.1f}"), ("dr_db", "{:.1f}")]
 
 
