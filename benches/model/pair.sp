@@ -56,9 +56,9 @@ foreach code 0 16 32 48 63
     alterparam sign = $sign
     reset
     destroy all
-    dc vout 0 1.9 0.025
+    dc vout 0 1.7 0.025
     let lost = 1
-    let lost = length(i(vout)) ne 77
+    let lost = length(i(vout)) ne 69
     if lost
       echo "error: pair code $code sign $sign: no sweep"
       quit 1
