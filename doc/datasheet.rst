@@ -289,10 +289,12 @@ any unknown output. ``make flow`` takes it through the kit's stock
 OpenROAD-flow-scripts on sky130hd at 50 MHz with the kit's slow
 (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty as its two corners and a 5%
 derate. The flow's own LVS step is not run, because its deck cannot read a
-resistor of the standard cells' CDL. The following table gives the flow's
-figures.
-
-RUN_FLOW_TABLE
+resistor of the standard cells' CDL. The flow's violation count and its worst
+setup slack (slow corner) and hold slack (fast corner) are the rows
+flow_violations, flow_setup_slack and flow_hold_slack of the results table.
+The routed block holds 169 instances, 25 of them flip-flops. Hold at the fast
+corner is the thin side, about 0.12 ns against the 0.1 ns margin to which the
+flow repairs it.
 
 11 Layout
 =========
