@@ -13,3 +13,14 @@ Fixes: the model's OTA deck takes every net that the extracted core holds inside
 | 3, and the replica nodes' devices | 26, 9.861 MHz | 26, 9.953 MHz | -0.92 |
 
 The device capacitance of v1 and v2 is left out. With it the model would fall a further 1 to 2%, while the core's own ratio of v2 to v1 at 10 MHz (extracted core, code 26 with the half-LSB leg, tt) gave |v2/v1|·w = 5.93e7 /s against the model's gm1/C2 of 5.93e7 /s without it. The exact root of the model's delayed denominator sits 1.9% below its first-order f0 (9.674 against 9.861 MHz at tt), so part of the agreement rests on the first-order formulas that the plan prescribes; the model prints both.
+
+At the other corners (model bench by `signoff sim` at each corner, after the third attempt):
+
+| Corner | Model code, f0 | Loop code, f0 | f0_error_pct (signed) |
+|---|---|---|---|
+| ss_cold | 38, 9.525 MHz | 38, 9.708 MHz | -1.89 |
+| ss_hot | 38, 9.495 MHz | 38, 9.623 MHz | -1.33 |
+| ff_cold | 18, 10.340 MHz | 18, 10.312 MHz | +0.26 |
+| ff_hot | 17, 10.089 MHz | 17, 9.967 MHz | +1.23 |
+
+The model's own f0 row (9.6 to 10.4 MHz) is therefore missed at both ss corners, where the loop itself sits 0.2 to 1.1% above the lower limit; the model's error there grows with the delays, which the first-order terms follow less closely as they lengthen.
