@@ -23,4 +23,4 @@ At the other corners (model bench by `signoff sim` at each corner, after the thi
 | ff_cold | 18, 10.340 MHz | 18, 10.312 MHz | +0.26 |
 | ff_hot | 17, 10.089 MHz | 17, 9.967 MHz | +1.23 |
 
-The model's own f0 row (9.6 to 10.4 MHz) is therefore missed at both ss corners, where the loop itself sits 0.2 to 1.1% above the lower limit; the model's error there grows with the delays, which the first-order terms follow less closely as they lengthen.
+The model's own f0 row (9.6 to 10.4 MHz) is therefore missed at both ss corners, where the loop itself sits 0.2 to 1.1% above the lower limit. The model reads low at tt and the ss corners and high at the ff corners; the cause of that slope over the corners was not traced.
