@@ -317,4 +317,4 @@ schematic in LVS (signoff/core.toml). Its area is 77,179 µm².
 The following table gives every row that is still missed, with its best
 figure and the reason. signoff/pending holds the same list, which CI prints.
 
-RUN_PENDING_TABLE
+.. include:: results_pending.rst

@@ -46,3 +46,14 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(tables.TableError):
         tables.read_values(tmp_path / "none.csv")
+
+
+def test_pending_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("llanotune:spec:f0  9.46 MHz at ss_cold\n\nci_time  209 minutes\n")
+    text = tables.pending_table(path)
+    assert "   * - llanotune:spec:f0\n     - 9.46 MHz at ss_cold" in text
+    assert text.count("   * - ") == 3
+    path.write_text("lonely_key\n")
+    with pytest.raises(tables.TableError):
+        tables.pending_table(path)
