@@ -2,9 +2,9 @@
 .. datasheet.rst    llanotune calibrated biquad datasheet
 .. ----------------------------------------------------------------------------
 
-=====================================================
+======================================================
 Llanotune self-calibrating current-mode biquad, SKY130
-=====================================================
+======================================================
 
 1 Description
 =============
@@ -107,7 +107,11 @@ comparator's offset takes thirty.
 
 The table below gives every row at every corner, with its limit, its smallest
 margin over the corners and samples (negative where missed), and the source of
-its figures. Extracted means the drawn core extracted with capacitance only,
+its figures. It is typed out by tools/datasheet_tables.py from the CI run of
+commit bca80bd (``bash .ci/run`` on a clean clone with an empty HOME, 25
+December 2026, exit 0, SIGNOFF OPEN for both configurations, 46 minutes of
+wall time and 266 minutes of CPU time on 8 cores). The comparator's offset is
+the sigma of 30 samples at tt. Extracted means the drawn core extracted with capacitance only,
 its parallel fingers merged with their count kept, with the DAC, comparator,
 logic interface and kit cells as schematics. Schematic means a block bench on
 the cells' schematics with estimated wire loads. Model means the Python model
@@ -125,16 +129,21 @@ flow of section 10, whose slow and fast corners are Liberty views of the kit.
 
 Calibration takes 165 clocks from reset release, six trials of 27 clocks and
 three clocks of start and finish, which is 3.3 µs at 50 MHz. The whole-circuit
-loop bench measures RUN_CAL_TIME from release to cal_done at every corner.
+loop bench measures 3.29 µs from release to cal_done at every corner.
 
-The following table gives the codes that the calibration reaches and the pole
-frequency before and after it, from the loop bench (no mismatch).
+The following table gives the codes that the calibration reaches and the
+fitted pole frequency and Q after it, with the pole frequency at code 32 before
+it, from the loop bench of the CI run of commit bca80bd (extracted core, no
+mismatch).
 
 .. include:: results_calibration.rst
 
 Before calibration the code is 32. Across the corners the pole frequency at
-code 32 spreads over RUN_UNCAL_SPREAD, and after calibration over
-RUN_CAL_SPREAD. The span of the DAC (gm at codes 0 and 63 against code 32) is
+code 32 spreads over 8.77 to 14.38 MHz (a ratio of 1.64), and after
+calibration over 9.62 to 10.31 MHz (7.1%). With mismatch, six samples at each
+corner gave 9.46 to 10.16 MHz on the 19 samples that the fit could read, and
+no value on 11, most of them at the fast corners, where a copy's own root comes
+within three times the pair (results table, row f0_calibrated). The span of the DAC (gm at codes 0 and 63 against code 32) is
 in the results table. A code step is 2 to 3% of f0 at the fast corners, where
 the code reached is lowest, so half a step is the largest systematic term of
 the f0 budget.
@@ -180,8 +189,9 @@ not in these figures.
    from the noise bench on the extracted core (runs of tools/plot_noise.py
    named in plots/noise.txt).
 
-The input-referred noise integrated from 1 kHz to 20 MHz is RUN_NOISE. The
-dynamic range is the 3.54 µA rms input over it. ngspice integrates each
+The input-referred noise integrated from 1 kHz to 20 MHz is 98.6 nA at tt,
+124.6 nA at ss_hot and 74.5 nA at ff_cold (noise bench of the CI run of commit
+bca80bd, from its dr_db). The dynamic range is the 3.54 µA rms input over it. ngspice integrates each
 frequency step with the gain at its upper end, so its total runs about 9%
 above the integral of its own density where the gain falls (98.6 against
 90.6 nA at tt), and the dynamic range reads about 0.7 dB low.
@@ -214,15 +224,14 @@ tone against its peak amplitude, after calibration with the code held. It is
 recorded by ``make linearity`` outside CI (doc/linearity.csv, commit 787d0a6
 with the THD bench's amplitude parameter, extracted core, no mismatch).
 
-=========  ===========  ==========  ==============
-Peak (µA)  tt (code 26)  ff_cold     Limit at 5 µA
-                         (code 18)
-=========  ===========  ==========  ==============
-1.0        0.18%        0.34%
-2.5        0.45%        0.87%
-5.0        0.93%        1.96%       1% (ff_cold missed)
-7.5        1.50%        3.68%
-=========  ===========  ==========  ==============
+=========  ============  =================  ===============
+Peak (µA)  tt (code 26)  ff_cold (code 18)  At the 1% limit
+=========  ============  =================  ===============
+1.0        0.18%         0.34%
+2.5        0.45%         0.87%
+5.0        0.93%         1.96%              ff_cold missed
+7.5        1.50%         3.68%
+=========  ============  =================  ===============
 
 .. figure:: plots/linearity.png
    :width: 60%
@@ -278,7 +287,18 @@ The following table gives the model against the transistors at each corner
 
 .. include:: results_model.rst
 
-RUN_MODEL_TEXT
+The model agrees with the loop within 2% at every corner, with the least
+margin at ss_cold (1.89%). It reads low at tt and the ss corners and high at
+the ff corners. Its own calibrated f0 is below 9.6 MHz at both ss corners,
+where the loop sits at 9.71 and 9.62 MHz, so the model's f0 row is missed
+there. The exact root of the delayed denominator lies 1.2 to 2.5% below the
+first-order f0, so part of the agreement rests on the first-order formulas.
+Over 1000 draws the model's three-sigma f0 spread is 0.6 to 1.9%, against the
+4% window. Its calibration error is mostly systematic: the share of draws
+within ±4% is 100% at tt and ff_hot, 98.9% at ff_cold, and 18.5% and 2.7% at
+ss_cold and ss_hot, where the nominal sits near the lower edge. The
+attempts that brought the model within 2% are in the note on the model's
+agreement.
 
 10 Logic and flow
 =================
