@@ -21,7 +21,7 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The following table gives the figures of the CI run of commit 8786693 (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, exit 0, SIGNOFF OPEN for both configurations, 27.4 minutes of wall time and 209 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes on attempts 1 to 4 under doc/notes.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the calibration, the filter responses, noise, linearity, the model, the logic's flow and the layout. The following table sums up the figures of the CI run of commit bca80bd (`bash .ci/run` on a clean clone with an empty HOME, 25 December 2026, exit 0, SIGNOFF OPEN for both configurations, 46 minutes of wall time and 266 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
@@ -34,17 +34,21 @@ The following table gives the figures of the CI run of commit 8786693 (`bash .ci
 | low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.62 (ff_hot) to 0.98%, 1.95% at ff_cold (missed) | extracted core, thd |
 | dynamic range, 1 kHz to 20 MHz | at least 44 dB | 29.1 (ss_hot) to 33.5 dB (missed) | extracted core, noise |
 | supply power after calibration, tt | at most 1.6 mW | 0.72 mW | extracted core, power |
+| model's calibrated f0 against the loop | at most 2% | 0.26 (ff_cold) to 1.89% (ss_cold) | model and extracted core, model |
+| model's calibrated f0 | 9.6 to 10.4 MHz | 9.50 (ss_hot) to 10.34 MHz, below 9.6 at both ss corners (missed) | model, model |
 | smallest local-loop phase margin | at least 60 deg | 68.6 deg (ff_hot) | schematic, stability |
 | gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.207 to 0.234, 1.3503 (ss_hot) to 1.454 | schematic, span |
 | comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | schematic, comp |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, logic (Icarus) |
+| flow violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 13.30 ns, 0.125 ns | stock OpenROAD flow, flow |
 | all-pass phase at f0 (stretch) | -190 to -170 deg | -191.5 to -203.1 deg (missed) | extracted core, loop |
 | core's f0 against the replica's reading | -0.4 to 0.4% | -3.55 (ss_hot) to +3.76% (ff_cold) (missed) | extracted core, replica |
 | output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.26 (ss_hot) to 1.55 Mohm (missed) | schematic, leg |
-| code of the replica's trial search | 1 to 62 | 18 (ff) to 38 (ss) | extracted core, replica and search |
+| code of the replica's trial search | 1 to 62 | 18 (ff) to 38 (ss) | extracted core, search |
 | band-pass Q of the core alone, code 32 | 0.9 to 1.1 | 1.03 to 1.20 (ff_hot, missed) | extracted core, core |
 | core DRC, LVS | zero errors, match | zero errors, match; 77,179 um2 | layout, signoff/core.toml |
 
-One loop run at tt on the extracted core takes 166 s of CPU time on one thread, against the target of 3 minutes (506 s before the changes in the note on simulation time). The logic bench and the reset test found no failure and no unknown output.
+The three planted faults of signoff/llanotune.toml (copies_unswapped, lead_sink_minimum, trial_polarity) and the layout fault of signoff/core.toml (cr_unit_short) were caught in that run. One loop run at tt on the extracted core takes 166 s of CPU time on one thread, against the target of 3 minutes.
 
 ## 2 Ports
 
