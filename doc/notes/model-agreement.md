@@ -24,3 +24,5 @@ At the other corners (model bench by `signoff sim` at each corner, after the thi
 | ff_hot | 17, 10.089 MHz | 17, 9.967 MHz | +1.23 |
 
 The model's own f0 row (9.6 to 10.4 MHz) is therefore missed at both ss corners, where the loop itself sits 0.2 to 1.1% above the lower limit. The model reads low at tt and the ss corners and high at the ff corners; the cause of that slope over the corners was not traced.
+
+The loop's fitted f0 is not the centre of its band-pass. In the loop run of the model bench at tt (code 26), the fit gave 9.953 MHz, the band-pass ratio bp/(2 bs - ap) had its -3 dB centre at 9.772 MHz, and the raw bp at 9.591 MHz (the follower's input pole near 47 MHz tilts the latter). The model's own responses, fitted by the same code, give its root within 0.1%, so the difference lies in the transistors' responses, not in the fit. The model is compared with the fitted f0, which is the figure of the specification's rows.
