@@ -31,10 +31,10 @@ SIGNAL_RMS       = 5e-6 / math.sqrt(2)
 F_TARGET         = 10e6
 WINDOW           = 0.04
 
-LEAD_NODES = ("c1top", "c2top", "vzg")
-LEAD_KEEP  = {"vdd", "vss", "v1", "v2", "vcm", "vtail", "c1top", "c2top", "vzg"}
-COPY_NODES = ("cp", "cpj", "cn", "cnj")
-REPLICA_NODES = ("cr", "cr2") + COPY_NODES
+LEAD_NODES       = ("c1top", "c2top", "vzg")
+LEAD_KEEP        = {"vdd", "vss", "v1", "v2", "vcm", "vtail", "c1top", "c2top", "vzg"}
+COPY_NODES       = ("cp", "cpj", "cn", "cnj")
+REPLICA_NODES    = ("cr", "cr2") + COPY_NODES
 
 
 # ============================================================================
