@@ -14,7 +14,7 @@ from meas import MeasError, read_wrdata
 from meas.acfit import measure_file
 from model import biquad, replica, search
 from model.decks import ROOT, Runner, body
-from model.netlist import read_subcircuit, rename, wiring_lines
+from model.netlist import MIM, read_subcircuit, rename, wiring_lines
 from model.tables import CodeTable, ModelError, code_table, need
 
 # ============================================================================
@@ -79,30 +79,22 @@ def lead_deck(core):
 
     # Cr and Cr2 arrays on their own, each from a source at mid-ramp
     for top in ("cr", "cr2"):
-        units = [device for device in core.devices if device.model.endswith("cap_mim_m3_1")
-                 and device.nodes[0] == top]
+        units = core.mims(top)
         if not units:
             raise ModelError(f"core: no MIM units on {top}")
         lines.append(f"vmim_{top} mim_{top} 0 dc 0.9 ac 0")
-        for index, device in enumerate(units):
-            fields = device.line.split()
-            lines.append(" ".join([f"xmim_{top}_{index}", f"mim_{top}", "0"] + fields[3:]))
+        lines += [rename(device, (), "0", {top: f"mim_{top}"}, f"_{top}") for device in units]
 
     # devices on the replica's nodes, each node alone with every other net at
     # mid-ramp, for the junction and overlap capacitance that the wiring leaves out
     lines.append("vmid mid 0 0.9")
     for node in REPLICA_NODES:
-        parts = [device for device in core.touching([node]) if not device.model.endswith("cap_mim_m3_1")]
+        parts = [device for device in core.touching([node]) if device.model != MIM]
         if not parts:
             raise ModelError(f"core: no devices on {node}")
         lines.append(f"vdev_{node} dev_{node} 0 dc 0.9 ac 0")
-        for device in parts:
-            fields = device.line.split()
-            count = len(device.nodes)
-            nodes = [f"dev_{node}" if net == node else net if net in ("vdd", "vss") else "mid"
-                     for net in fields[1:1 + count]]
-            nodes = ["0" if net == "vss" else net for net in nodes]
-            lines.append(" ".join([f"{fields[0]}_{node}"] + nodes + fields[1 + count:]))
+        lines += [rename(device, {"vdd"}, "mid", {node: f"dev_{node}", "vss": "0"}, f"_{node}")
+                  for device in parts]
 
     lines += [".subckt lead_part vdd vss v1 v2 vcm vtail c1top c2top vzg", *devices, *wiring, ".ends"]
     lines.append(".control")
@@ -118,18 +110,13 @@ def lead_deck(core):
         lines.append(f"  echo \"branch{branch}_code{{$code}}_ff = $&c\"")
     lines.append("end")
     lines.append("alter vv2 ac = 0")
-    for top in ("cr", "cr2"):
-        lines.append(f"alter vmim_{top} ac = 1")
+    for source, figure in [(f"vmim_{top}", f"mim_{top}_ff") for top in ("cr", "cr2")] + \
+                          [(f"vdev_{node}", f"devices_{node}_ff") for node in REPLICA_NODES]:
+        lines.append(f"alter {source} ac = 1")
         lines.append("destroy all\nac lin 1 1meg 1meg")
-        lines.append(f"let c = imag(-i(vmim_{top})) * 1e15 / (2 * pi * 1e6)")
-        lines.append(f"echo \"mim_{top}_ff = $&c\"")
-        lines.append(f"alter vmim_{top} ac = 0")
-    for node in REPLICA_NODES:
-        lines.append(f"alter vdev_{node} ac = 1")
-        lines.append("destroy all\nac lin 1 1meg 1meg")
-        lines.append(f"let c = imag(-i(vdev_{node})) * 1e15 / (2 * pi * 1e6)")
-        lines.append(f"echo \"devices_{node}_ff = $&c\"")
-        lines.append(f"alter vdev_{node} ac = 0")
+        lines.append(f"let c = imag(-i({source})) * 1e15 / (2 * pi * 1e6)")
+        lines.append(f"echo \"{figure} = $&c\"")
+        lines.append(f"alter {source} ac = 0")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -185,11 +172,24 @@ def calibration_input():
     return float(match.group(1)) * 1e-3
 
 
+def with_calibration_input(path, dv):
+    """A block deck with its dv parameter set to the loop bench's calibration input."""
+    text, count = re.subn(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body(path), count=1)
+    if count != 1:
+        raise ModelError(f"{path}: no dv parameter")
+    return text
+
+
 # ============================================================================
 # Copy tables of the replica
 # ============================================================================
 
-def copy_tables(folder):
+def copy_tables(folder, base):
+    """Copy currents of each measured code, and the copy's gain against code.
+
+    The gain is the current at mid-ramp with dV straight, interpolated in
+    log-log over the DAC's current like gm.
+    """
     tables = {}
     for code in CODES:
         entry = {}
@@ -201,22 +201,20 @@ def copy_tables(folder):
             entry[direction] = values[:, 0]
         entry["voltage"] = voltage
         tables[code] = entry
-    swing = CodeTable(CODES, [abs(np.interp(0.9, tables[c]["voltage"], tables[c]["up"]))
-                              for c in CODES], 0.0, log=False)
-    return tables, swing
+    gain = CodeTable(CODES, [abs(np.interp(0.9, tables[c]["voltage"], tables[c]["up"])) for c in CODES], base)
+    return tables, gain
 
 
-def copy_at(tables, swing_table, base, code):
+def copy_at(tables, gain, code):
     """Copy currents at a trial code, blended from the two measured codes around it."""
     codes = sorted(tables)
     upper = next((c for c in codes if c >= code), codes[-1])
     lower = max((c for c in codes if c <= code), default=codes[0])
-    gm = CodeTable(codes, [swing_table(c) for c in codes], base)
     blend = 0.0 if upper == lower else (code - lower) / (upper - lower)
     result = {}
     for direction in ("up", "down"):
-        low = tables[lower][direction] * gm(code) / gm(lower)
-        high = tables[upper][direction] * gm(code) / gm(upper)
+        low = tables[lower][direction] * gain(code) / gain(lower)
+        high = tables[upper][direction] * gain(code) / gain(upper)
         result[direction] = (1 - blend) * low + blend * high
     return tables[lower]["voltage"], result["up"], result["down"]
 
@@ -226,8 +224,7 @@ def copy_at(tables, swing_table, base, code):
 # ============================================================================
 
 class Model:
-    def __init__(self, ota, lead, tables, swing, core_netlist, base):
-        self.base = base
+    def __init__(self, ota, lead, tables, gain, core_netlist, base):
         source = "ota deck"
         self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
         self.gm3 = code_table(ota, r"gm3_code(\d+)_us", base, source)
@@ -248,7 +245,7 @@ class Model:
         self.c_rise = self.replica_capacitance(lead, core_netlist, "cr")
         self.c_fall = self.replica_capacitance(lead, core_netlist, "cr2")
 
-        self.tables, self.swing = tables, swing
+        self.tables, self.gain = tables, gain
         self.linear = {}
 
     @staticmethod
@@ -270,7 +267,7 @@ class Model:
             tauz1=tauz1, tauz2=tauz2)
 
     def replica_at(self, code):
-        voltage, up, down = copy_at(self.tables, self.swing, self.base, code)
+        voltage, up, down = copy_at(self.tables, self.gain, code)
         return replica.Replica(voltage, up, down, self.c_rise, self.c_fall, HALF_TIME, VRST, VTHR)
 
     def decision_terms(self, code):
@@ -339,18 +336,16 @@ def main():
 
     # block decks
     ota, _ = runner.run("ota", ota_deck(core_netlist))
-    pair_text = re.sub(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body("benches/model/pair.sp"), count=1)
-    pair, pair_folder = runner.run("pair", pair_text)
+    pair, pair_folder = runner.run("pair", with_calibration_input("benches/model/pair.sp", dv))
     need(pair, "pair_done", "pair deck")
-    tables, swing = copy_tables(pair_folder)
+    tables, gain = copy_tables(pair_folder, base)
     lead, _ = runner.run("lead", lead_deck(core_netlist))
-    spread_text = re.sub(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body("benches/model/spread_gm.sp"), count=1)
-    spread, _ = runner.run("spread_gm", spread_text, mismatch=True)
+    spread, _ = runner.run("spread_gm", with_calibration_input("benches/model/spread_gm.sp", dv), mismatch=True)
     offsets, _ = runner.run("spread_comparator", body("benches/model/spread_comparator.sp"), mismatch=True)
     spread.update(offsets)
 
     # calibration and filter
-    model = Model(ota, lead, tables, swing, core_netlist, base)
+    model = Model(ota, lead, tables, gain, core_netlist, base)
     code = model.calibrate()
     point = search.running_point(code)
     core = model.core(point)

@@ -4,6 +4,7 @@
 import re
 from dataclasses import dataclass, field
 
+from layout.netlist import NetlistError, logical_lines
 from model.tables import ModelError
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -29,13 +30,16 @@ class Subcircuit:
         """Every extracted capacitance that touches node, couplings counted in full."""
         return sum(value for first, second, value in self.wiring if node in (first, second))
 
+    def mims(self, node):
+        """Every MIM device whose top plate is node."""
+        return [device for device in self.devices if device.model == MIM and device.nodes[0] == node]
+
     def mim_units(self, node):
         """(w, l) of every MIM device whose top plate is node."""
         units = []
-        for device in self.devices:
-            if device.model == MIM and device.nodes[0] == node:
-                sizes = dict(re.findall(r"(\w+)=([0-9.]+)", device.line))
-                units.append((float(sizes["w"]), float(sizes["l"])))
+        for device in self.mims(node):
+            sizes = dict(re.findall(r"(\w+)=([0-9.]+)", device.line))
+            units.append((float(sizes["w"]), float(sizes["l"])))
         return units
 
     def touching(self, nodes):
@@ -51,18 +55,14 @@ def parse_value(text, source):
 
 def read_subcircuit(text, name, source):
     """The named .subckt of a netlist, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    try:
+        lines = logical_lines(text)
+    except NetlistError as error:
+        raise ModelError(f"{source}: {error}") from None
 
     found = None
     for line in lines:
         fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
         keyword = fields[0].lower()
         if keyword == ".subckt" and len(fields) > 1 and fields[1] == name:
             found = Subcircuit(name, fields[2:])
@@ -89,12 +89,14 @@ def read_subcircuit(text, name, source):
     raise ModelError(f"{source}: subcircuit {name} has no .ends")
 
 
-def rename(device, keep, ground):
-    """A device line with every node outside keep tied to ground."""
+def rename(device, keep, ground, mapping=None, suffix=""):
+    """A device line with its nets in mapping renamed, those in keep kept, and
+    every other net tied to ground."""
+    mapping = mapping or {}
     fields = device.line.split()
     count = len(device.nodes)
-    nodes = [node if node in keep else ground for node in fields[1:1 + count]]
-    return " ".join([fields[0]] + nodes + fields[1 + count:])
+    nodes = [mapping.get(net, net if net in keep else ground) for net in fields[1:1 + count]]
+    return " ".join([fields[0] + suffix] + nodes + fields[1 + count:])
 
 
 def wiring_lines(subcircuit, nodes, keep, ground, prefix):
