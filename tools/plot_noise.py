@@ -2,14 +2,13 @@
 # ----------------------------------------------------------------------------
 # plot_noise.py    input-referred noise density at tt and ss_hot
 # ----------------------------------------------------------------------------
-import argparse
 import sys
 
 import numpy as np
 
-from curves import (NETLIST, MeasError, command, covers, figure, make_folder, read_log,
-                    read_spectrum, relative, revision, run_folder, simulate_all, today,
-                    write_caption)
+from curves import (NETLIST, MeasError, command, covers, figure, make_folder, plot_main,
+                    read_log, read_spectrum, relative, revision, run_folder, simulate_all,
+                    today, write_caption)
 
 CORNERS     = ("tt", "ss_hot")
 F_LOW       = 1e3
@@ -104,32 +103,15 @@ def caption(results, png, path):
             f"input_noise_na = {result['input_noise_na']:.4g} "
             f"({rms_na(result['frequency'], result['density']):.4g}), "
             f"dr_db = {result['dr_db']:.4g}",
-            f"    {result['run'].command}",
-            f"    exit status {result['run'].status}"
-            + (f" ({result['run'].reason()})" if result['run'].status != 0 else ""),
+            *result["run"].caption_lines(),
         ]
     write_caption(path, "tools/plot_noise.py", lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="plot_noise",
-                                     description="input-referred noise density from the noise bench")
-    parser.add_argument("--build", default="build/curves", help="run folders (default %(default)s)")
-    parser.add_argument("--simulate", action="store_true",
-                        help="run the noise bench at each corner first, two at a time")
-    parser.add_argument("--png", default="doc/plots/noise.png")
-    parser.add_argument("--caption", default="doc/plots/noise.txt")
-    arguments = parser.parse_args(argv)
-
-    try:
-        results = collect(arguments.build, arguments.simulate)
-        draw(results, arguments.png)
-        caption(results, arguments.png, arguments.caption)
-    except MeasError as error:
-        print(f"plot_noise: error: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {arguments.png} and {arguments.caption}")
-    return 0
+    return plot_main(argv, "plot_noise", "input-referred noise density from the noise bench",
+                     "run the noise bench at each corner first, two at a time",
+                     "doc/plots/noise.png", "doc/plots/noise.txt", collect, draw, caption)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,12 @@
 # ----------------------------------------------------------------------------
 # plot_responses.py    filter responses at the four Q settings
 # ----------------------------------------------------------------------------
-import argparse
 import sys
 
 import numpy as np
 
 from curves import (NETLIST, OUTPUTS, MeasError, command, covers, deck_code, magnitude_db,
-                    make_folder, phase_deg, read_ac, read_log, relative, revision,
+                    make_folder, phase_deg, plot_main, read_ac, read_log, relative, revision,
                     run_folder, simulate_all, today, write_caption)
 
 Q_SETTINGS  = {0: 0.5, 1: 0.71, 2: 1.0, 3: 2.0}
@@ -140,31 +139,15 @@ def caption(results, png, path):
         lines += [
             f"  q_set {result['q_set']} (Q {Q_SETTINGS[result['q_set']]:g}): code {result['code']} "
             f"({result['code_source']}){fitted(run.figures)}",
-            f"    {run.command}",
-            f"    exit status {run.status}" + (f" ({run.reason()})" if run.status != 0 else ""),
+            *run.caption_lines(),
         ]
     write_caption(path, "tools/plot_responses.py", lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="plot_responses",
-                                     description="filter responses from the loop bench at tt")
-    parser.add_argument("--build", default="build/curves", help="run folders (default %(default)s)")
-    parser.add_argument("--simulate", action="store_true",
-                        help="run the loop bench for each q_set first, two at a time")
-    parser.add_argument("--png", default="doc/plots/responses.png")
-    parser.add_argument("--caption", default="doc/plots/responses.txt")
-    arguments = parser.parse_args(argv)
-
-    try:
-        results = collect(arguments.build, arguments.simulate)
-        draw(results, arguments.png)
-        caption(results, arguments.png, arguments.caption)
-    except MeasError as error:
-        print(f"plot_responses: error: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {arguments.png} and {arguments.caption}")
-    return 0
+    return plot_main(argv, "plot_responses", "filter responses from the loop bench at tt",
+                     "run the loop bench for each q_set first, two at a time",
+                     "doc/plots/responses.png", "doc/plots/responses.txt", collect, draw, caption)
 
 
 if __name__ == "__main__":
