@@ -312,9 +312,10 @@ derate. The flow's own LVS step is not run, because its deck cannot read a
 resistor of the standard cells' CDL. The flow's violation count and its worst
 setup slack (slow corner) and hold slack (fast corner) are the rows
 flow_violations, flow_setup_slack and flow_hold_slack of the results table.
-The routed block holds 169 instances, 25 of them flip-flops. Hold at the fast
-corner is the thin side, about 0.12 ns against the 0.1 ns margin to which the
-flow repairs it.
+The routed block holds 169 standard cells, 25 of them flip-flops (final
+metrics of the flow in the CI run of commit bca80bd). Hold at the fast corner is the
+thin side, 0.125 ns in the CI run of commit bca80bd against the 0.1 ns margin
+to which the flow repairs it.
 
 11 Layout
 =========
@@ -324,7 +325,8 @@ layout/core.py in gdstk from its netlist. Input pairs are common-centroid,
 mirror diodes and their legs are interdigitated with dummies, and C1, C2, Cr
 and Cr2 are columns of one array of equal MIM units, with the replica's columns
 beside the core's. The drawn core passes DRC with zero errors and matches its
-schematic in LVS (signoff/core.toml). Its area is 77,179 µm².
+schematic in LVS, and its area is 77,179 µm² (signoff/core.toml in the CI run
+of commit bca80bd).
 
 .. figure:: layout-core.png
    :width: 80%
