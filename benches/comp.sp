@@ -4,6 +4,7 @@ comparator offset and pair weights
 * ----------------------------------------------------------------------------
 
 .option num_threads=1
+.include benches/include/conditions.inc
 
 * ============================================================================
 * Ramp plan
@@ -12,8 +13,6 @@ comparator offset and pair weights
 * then with pair 2 at +vweight
 .param period  = 20n
 .param lead    = 5n
-.param vthr    = 1.2
-.param vrst    = 0.6
 .param span    = 8m
 .param nramp   = 320
 .param vstep   = {2*span/nramp}

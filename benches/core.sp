@@ -3,18 +3,19 @@
 * core.sp    band-pass f0 and Q of the core at code 32
 * ----------------------------------------------------------------------------
 .option num_threads=1
+.include benches/include/conditions.inc
 
 * ============================================================================
 * Supply, references, master bias
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm_src cm_src 0 1.0
+vcm_src cm_src 0 {vcm}
 rcm cm_src vcm 100
 ccm vcm 0 10p
-vrst_src rst_src 0 0.6
+vrst_src rst_src 0 {vrst}
 rrst rst_src vrst 100
 crst vrst 0 10p
-vthr_src thr_src 0 1.2
+vthr_src thr_src 0 {vthr}
 rthr thr_src vthr 100
 cthr vthr 0 10p
 rcalp vcm vcalp 100

@@ -3,12 +3,13 @@
 * leg.sp    output resistance of the outputs on v1 and v2
 * ----------------------------------------------------------------------------
 .option num_threads=1
+.include benches/include/conditions.inc
 
 * ============================================================================
 * Supply, references, bias at code 63
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm cm 0 1.0
+vcm cm 0 {vcm}
 bbias vdd ibias i=10u*(temper+273.15)/300.15
 rbias vdd ibias 10meg
 vcode code 0 {vdd}
@@ -24,21 +25,23 @@ xota vdd 0 cm cm vtail vfold vcp vcn outm na_matched ota_core
 xfast vdd 0 cm cm vtail vcp vcn pa pb na nb vdd 0 0 vdd 0 vdd ota_core_fast
 xlegp vdd 0 outp pa nb vcp vcn ota_leg
 xlegn vdd 0 outn pb na vcp vcn ota_leg
-vom outm 0 1.0
-vop outp 0 1.0
-von outn 0 1.0
+vom outm 0 {vcm}
+vop outp 0 {vcm}
+von outn 0 {vcm}
 
 .control
 * worst incremental conductance over vcm +- 0.15 V
-dc vom 0.85 1.15 0.01
+let cm_low = level_cm - 0.15
+let cm_high = level_cm + 0.15
+dc vom $&cm_low $&cm_high 0.01
 let gm_out = abs(deriv(i(vom)))
 meas dc g_m max gm_out
 set g_m = $&g_m
-dc vop 0.85 1.15 0.01
+dc vop $&cm_low $&cm_high 0.01
 let gp_out = abs(deriv(i(vop)))
 meas dc g_p max gp_out
 set g_p = $&g_p
-dc von 0.85 1.15 0.01
+dc von $&cm_low $&cm_high 0.01
 let gn_out = abs(deriv(i(von)))
 meas dc g_n max gn_out
 let worst = max($g_m, max($g_p, g_n))
@@ -48,15 +51,15 @@ set rout_core = $&rout
 set rfold_core = $&rfold
 
 * and over the replica range, printed beside it
-dc vom 0.6 1.2 0.01
+dc vom $&level_rst $&level_thr 0.01
 let gm_out = abs(deriv(i(vom)))
 meas dc g_m max gm_out
 set g_m = $&g_m
-dc vop 0.6 1.2 0.01
+dc vop $&level_rst $&level_thr 0.01
 let gp_out = abs(deriv(i(vop)))
 meas dc g_p max gp_out
 set g_p = $&g_p
-dc von 0.6 1.2 0.01
+dc von $&level_rst $&level_thr 0.01
 let gn_out = abs(deriv(i(von)))
 meas dc g_n max gn_out
 let worst = max($g_m, max($g_p, g_n))

@@ -6,7 +6,7 @@
 * 3e-4 in place of the configuration's 1e-4: the loop at tt reached the same
 * code and the same f0 to five digits, in 60% of the CPU time
 .option reltol=3e-4
-.param dv_cal=31.9m load_noisy=1
+.param load_noisy=1
 .include benches/include/testbench.inc
 * search logic, built by make cosim; signoff puts the project root in $ROOT
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
@@ -19,14 +19,14 @@ save v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 .include benches/include/calibrate.inc
 
 * filter at the reached code, held through cal_bypass and code_in
-alterparam code_set = $code_found
+alterparam code = $code_found
 alterparam bypass_set = 1
 reset
 ac dec 40 1meg 100meg
 wrdata ac_cal.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
 
 * uncalibrated filter at mid-scale
-alterparam code_set = 32
+alterparam code = 32
 reset
 ac dec 40 1meg 100meg
 wrdata ac_uncal.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)

@@ -6,7 +6,7 @@
 * 3e-4 in place of the configuration's 1e-4: the loop at tt reached the same
 * code and the same f0 to five digits, in 60% of the CPU time
 .option reltol=3e-4
-.param dv_cal=31.9m load_noisy=0
+.param load_noisy=0
 .include benches/include/testbench.inc
 * search logic, built by make cosim; signoff puts the project root in $ROOT
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
@@ -19,7 +19,7 @@ set tran_stop = 4.35u
 set halt_at_done
 save v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .include benches/include/calibrate.inc
-alterparam code_set = $code_found
+alterparam code = $code_found
 alterparam bypass_set = 1
 reset
 noise v(lp_noise) iin_src dec 20 1k 20meg 1

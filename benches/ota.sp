@@ -3,20 +3,14 @@
 * ota.sp    OTA gm and effective delay against code and Q
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.param code=32 q_set=2 half_on=0
-.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-
-* q_sel1 q_sel0 to the OTA2 unit lines, as the kit gates of the logic
-* interface decode them: sb = q_sel1, sc = !q_sel1 & q_sel0, sd = q_sel1 & q_sel0
-.param q1={floor(q_set/2)} q0={q_set-2*floor(q_set/2)}
-.param lsb={q1} lsc={(1-q1)*q0} lsd={q1*q0}
+.include benches/include/conditions.inc
+.param half_on=0
 
 * ============================================================================
 * Supply, references, master bias
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm cmsrc 0 1.0
+vcm cmsrc 0 {vcm}
 rcm cmsrc cm 100
 ccm cm 0 10p
 * PTAT master bias, 10 uA at 27 C, 10 Mohm source resistance
@@ -80,7 +74,7 @@ e3s sig3s cm d3 0 0.5
 e3r ref3s cm d3 0 -0.5
 r3s sig3s sig3 100
 r3r ref3s ref3 100
-vhold hold 0 1.0
+vhold hold 0 {vcm}
 
 * ============================================================================
 * Devices under test

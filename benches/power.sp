@@ -6,7 +6,7 @@
 * 3e-4 in place of the configuration's 1e-4: the loop at tt reached the same
 * code and the same f0 to five digits, in 60% of the CPU time
 .option reltol=3e-4
-.param dv_cal=31.9m load_noisy=1
+.param load_noisy=1
 .include benches/include/testbench.inc
 * search logic, built by make cosim; signoff puts the project root in $ROOT
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p

@@ -3,7 +3,7 @@
 * qspread.sp    f0 at every Q setting, codes 16 and 48
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.param dv_cal=29.8m load_noisy=1
+.param load_noisy=1
 .include benches/include/testbench.inc
 * the top level holds the d_cosim instance, so its model is needed even
 * though no transient runs; signoff puts the project root in $ROOT
@@ -18,7 +18,7 @@ alterparam bypass_set = 1
 * ============================================================================
 * .op never evaluates the d_cosim outputs, so the code at the pins is the one
 * that cal_bypass and code_in set through the mux in dig_if
-alterparam code_set = 16
+alterparam code = 16
 alterparam q_set = 0
 reset
 op
@@ -45,7 +45,7 @@ wrdata ac_16_q3.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense
 * ============================================================================
 * Code 48
 * ============================================================================
-alterparam code_set = 48
+alterparam code = 48
 alterparam q_set = 0
 reset
 op

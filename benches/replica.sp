@@ -14,12 +14,12 @@ ac dec 40 1meg 100meg
 wrdata ac_replica.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
 
 * zero input: what is left is the copies' static imbalance and offsets
-alterparam dv = 0
+alterparam dv_cal = 0
 reset
 tran 0.2n 520n 0 1n
 meas tran zcr find v(xcore.cr) at=520n
 meas tran zcr2 find v(xcore.cr2) at=520n
-let offset_mv = ((zcr - 0.6) + (1.2 - zcr2)) * 1000
+let offset_mv = ((zcr - level_rst) + (level_thr - zcr2)) * 1000
 echo "replica_offset_mv = $&offset_mv"
 .endc
 .end

@@ -3,15 +3,13 @@
 * span.sp    OTA gm at DAC codes 0, 32 and 63
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.param code=32
-.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.include benches/include/conditions.inc
 
 * ============================================================================
 * Supply, references, master bias
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm cmsrc 0 1.0
+vcm cmsrc 0 {vcm}
 rcm cmsrc cm 100
 ccm cm 0 10p
 * PTAT master bias, 10 uA at 27 C, 10 Mohm source resistance
@@ -39,7 +37,7 @@ en inn cm dp 0 -0.5
 xota vdd 0 inp inn vtail vfold vcp vcn out na ota_core
 * output held at the top of the replica range, where the fold cascode has
 * least room
-vout out 0 1.2
+vout out 0 {vthr}
 
 .control
 foreach code 0 32 63

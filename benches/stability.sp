@@ -3,13 +3,14 @@
 * stability.sp    loop gain of the follower and damping loops
 * ----------------------------------------------------------------------------
 .option num_threads=1
+.include benches/include/conditions.inc
 
 * ============================================================================
 * Supply, references, bias at code 63
 * ============================================================================
 * code 63 gives the most gm, so the highest crossover of both loops
 vdd vdd 0 {vdd}
-vcm_src cm_src 0 1.0
+vcm_src cm_src 0 {vcm}
 rcm cm_src cm 100
 ccm cm 0 10p
 bbias vdd ibias i=10u*(temper+273.15)/300.15
@@ -49,11 +50,11 @@ xdb3 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
 xdb4 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
 xdb5 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
 xo1 vdd 0 v1 cm vtail vfold vcp vcn v2h na_1 ota_core
-vv2h v2h 0 1.0
+vv2h v2h 0 {vcm}
 xo3 vdd 0 cm cm vtail vfold vcp vcn v1 na_3 ota_core
 xt3 vdd 0 na_3 vtail vfold vcp vcn lph hph ota_tap
-vlph lph 0 1.0
-vhph hph 0 1.0
+vlph lph 0 {vcm}
+vhph hph 0 {vcm}
 xi0 vdd 0 cm cm vtail vcp vcn pa_0 pb_0 na_0 nb_0 vdd 0 0 vdd 0 vdd ota_core_fast
 xl0 vdd 0 v1 pb_0 na_0 vcp vcn ota_leg
 xrz v1 ctop 0 sky130_fd_pr__res_high_po w=2 l=2.5

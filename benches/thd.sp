@@ -6,7 +6,7 @@
 * 3e-4 in place of the configuration's 1e-4: the loop at tt reached the same
 * code and the same f0 to five digits, in 60% of the CPU time
 .option reltol=3e-4
-.param dv_cal=31.9m load_noisy=1 tone_start=1 tone_peak=5u
+.param load_noisy=1 tone_start=1 tone_peak=5u
 .include benches/include/testbench.inc
 * search logic, built by make cosim; signoff puts the project root in $ROOT
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
@@ -22,7 +22,7 @@ save v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * The tone runs at the reached code, held through cal_bypass and code_in with
 * the clock stopped, as the loop bench holds it for its AC. A clocked run
 * through the tone cost three times the CPU time.
-alterparam code_set = $code_found
+alterparam code = $code_found
 alterparam bypass_set = 1
 alterparam clock_run = 0
 alterparam tone_start = 0.2u

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 from meas import MeasError, read_wrdata
 from meas.acfit import measure_file
 from model import biquad, replica, search
-from model.decks import ROOT, Runner, body
+from model.decks import CONDITIONS, Runner, body, conditions
 from model.netlist import MIM, read_subcircuit, rename, wiring_lines
 from model.tables import CodeTable, ModelError, code_table, need
 
@@ -26,7 +25,6 @@ SEED             = 20261225
 CODES            = (0, 16, 32, 48, 63)
 LEAD_CODES       = (16, 32, 48)
 HALF_TIME        = 8 * 20e-9
-VRST, VTHR       = 0.6, 1.2
 SIGNAL_RMS       = 5e-6 / math.sqrt(2)
 F_TARGET         = 10e6
 WINDOW           = 0.04
@@ -41,22 +39,21 @@ REPLICA_NODES    = ("cr", "cr2") + COPY_NODES
 # Deck texts
 # ============================================================================
 
-DAC = """.param code=32 half_on=1
-.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-vdd vdd 0 {vdd}
-vcmsrc cmsrc 0 1.0
+DAC = f""".include {CONDITIONS}
+.param half_on=1
+vdd vdd 0 {{vdd}}
+vcmsrc cmsrc 0 {{vcm}}
 rcm cmsrc vcm 100
 ccm vcm 0 10p
 bbias vdd ibias i=10u*(temper+273.15)/300.15
 rbias vdd ibias 10meg
-vc5 c5s 0 {vdd*b5}
-vc4 c4s 0 {vdd*b4}
-vc3 c3s 0 {vdd*b3}
-vc2 c2s 0 {vdd*b2}
-vc1 c1s 0 {vdd*b1}
-vc0 c0s 0 {vdd*b0}
-vhalf halfs 0 {vdd*half_on}
+vc5 c5s 0 {{vdd*b5}}
+vc4 c4s 0 {{vdd*b4}}
+vc3 c3s 0 {{vdd*b3}}
+vc2 c2s 0 {{vdd*b2}}
+vc1 c1s 0 {{vdd*b1}}
+vc0 c0s 0 {{vdd*b0}}
+vhalf halfs 0 {{vdd*half_on}}
 rc5 c5s c5 1k
 rc4 c4s c4 1k
 rc3 c3s c3 1k
@@ -74,25 +71,25 @@ def lead_deck(core):
     wiring = wiring_lines(core, LEAD_NODES, LEAD_KEEP, "vss", "cw")
     lines = [".option num_threads=1", DAC,
              "xlead vdd 0 v1 v2 vcm vtail c1top c2top vzg lead_part",
-             "vv1 v1 0 dc 1.0 ac 0",
-             "vv2 v2 0 dc 1.0 ac 0"]
+             "vv1 v1 0 dc {vcm} ac 0",
+             "vv2 v2 0 dc {vcm} ac 0"]
 
     # Cr and Cr2 arrays on their own, each from a source at mid-ramp
     for top in ("cr", "cr2"):
         units = core.mims(top)
         if not units:
             raise ModelError(f"core: no MIM units on {top}")
-        lines.append(f"vmim_{top} mim_{top} 0 dc 0.9 ac 0")
+        lines.append(f"vmim_{top} mim_{top} 0 dc {{vmid}} ac 0")
         lines += [rename(device, (), "0", {top: f"mim_{top}"}, f"_{top}") for device in units]
 
     # devices on the replica's nodes, each node alone with every other net at
     # mid-ramp, for the junction and overlap capacitance that the wiring leaves out
-    lines.append("vmid mid 0 0.9")
+    lines.append("vmid mid 0 {vmid}")
     for node in REPLICA_NODES:
         parts = [device for device in core.touching([node]) if device.model != MIM]
         if not parts:
             raise ModelError(f"core: no devices on {node}")
-        lines.append(f"vdev_{node} dev_{node} 0 dc 0.9 ac 0")
+        lines.append(f"vdev_{node} dev_{node} 0 dc {{vmid}} ac 0")
         lines += [rename(device, {"vdd"}, "mid", {node: f"dev_{node}", "vss": "0"}, f"_{node}")
                   for device in parts]
 
@@ -164,27 +161,11 @@ def dac_base(netlist_text, source):
     return base
 
 
-def calibration_input():
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    match = re.search(r"(?m)^\.param .*\bdv_cal=([0-9.]+)m\b", text)
-    if not match:
-        raise ModelError("benches/loop.sp: no dv_cal parameter")
-    return float(match.group(1)) * 1e-3
-
-
-def with_calibration_input(path, dv):
-    """A block deck with its dv parameter set to the loop bench's calibration input."""
-    text, count = re.subn(r"\bdv=[0-9.]+m\b", f"dv={dv * 1e3:g}m", body(path), count=1)
-    if count != 1:
-        raise ModelError(f"{path}: no dv parameter")
-    return text
-
-
 # ============================================================================
 # Copy tables of the replica
 # ============================================================================
 
-def copy_tables(folder, base):
+def copy_tables(folder, base, mid_ramp):
     """Copy currents of each measured code, and the copy's gain against code.
 
     The gain is the current at mid-ramp with dV straight, interpolated in
@@ -201,7 +182,7 @@ def copy_tables(folder, base):
             entry[direction] = values[:, 0]
         entry["voltage"] = voltage
         tables[code] = entry
-    gain = CodeTable(CODES, [abs(np.interp(0.9, tables[c]["voltage"], tables[c]["up"])) for c in CODES], base)
+    gain = CodeTable(CODES, [abs(np.interp(mid_ramp, tables[c]["voltage"], tables[c]["up"])) for c in CODES], base)
     return tables, gain
 
 
@@ -224,7 +205,7 @@ def copy_at(tables, gain, code):
 # ============================================================================
 
 class Model:
-    def __init__(self, ota, lead, tables, gain, core_netlist, base):
+    def __init__(self, ota, lead, tables, gain, core_netlist, base, levels):
         source = "ota deck"
         self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
         self.gm3 = code_table(ota, r"gm3_code(\d+)_us", base, source)
@@ -246,6 +227,7 @@ class Model:
         self.c_fall = self.replica_capacitance(lead, core_netlist, "cr2")
 
         self.tables, self.gain = tables, gain
+        self.vrst, self.vthr = levels["vrst"], levels["vthr"]
         self.linear = {}
 
     @staticmethod
@@ -268,7 +250,7 @@ class Model:
 
     def replica_at(self, code):
         voltage, up, down = copy_at(self.tables, self.gain, code)
-        return replica.Replica(voltage, up, down, self.c_rise, self.c_fall, HALF_TIME, VRST, VTHR)
+        return replica.Replica(voltage, up, down, self.c_rise, self.c_fall, HALF_TIME, self.vrst, self.vthr)
 
     def decision_terms(self, code):
         if code not in self.linear:
@@ -331,21 +313,21 @@ def main():
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     core_netlist = read_subcircuit(netlist_text, "core", env["SIGNOFF_NETLIST"])
     base = dac_base(netlist_text, env["SIGNOFF_NETLIST"])
-    dv = calibration_input()
+    levels = conditions()
     runner = Runner(Path(env["SIGNOFF_DIR"]) / "model", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
     # block decks
     ota, _ = runner.run("ota", ota_deck(core_netlist))
-    pair, pair_folder = runner.run("pair", with_calibration_input("benches/model/pair.sp", dv))
+    pair, pair_folder = runner.run("pair", body("benches/model/pair.sp"))
     need(pair, "pair_done", "pair deck")
-    tables, gain = copy_tables(pair_folder, base)
+    tables, gain = copy_tables(pair_folder, base, levels["vmid"])
     lead, _ = runner.run("lead", lead_deck(core_netlist))
-    spread, _ = runner.run("spread_gm", with_calibration_input("benches/model/spread_gm.sp", dv), mismatch=True)
+    spread, _ = runner.run("spread_gm", body("benches/model/spread_gm.sp"), mismatch=True)
     offsets, _ = runner.run("spread_comparator", body("benches/model/spread_comparator.sp"), mismatch=True)
     spread.update(offsets)
 
     # calibration and filter
-    model = Model(ota, lead, tables, gain, core_netlist, base)
+    model = Model(ota, lead, tables, gain, core_netlist, base, levels)
     code = model.calibrate()
     point = search.running_point(code)
     core = model.core(point)

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # decks.py    block decks of the model run through ngspice
 # ----------------------------------------------------------------------------
+import ast
+import math
 import os
 import re
 import subprocess
@@ -12,6 +14,72 @@ ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1800
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SEED_MISMATCH = 11
+
+CONDITIONS = ROOT / "benches" / "include" / "conditions.inc"
+CONDITION_NAMES = ("vcm", "vrst", "vthr", "dv_cal", "vmid")
+PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$", re.IGNORECASE)
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+             ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
+
+
+# ============================================================================
+# Bench conditions
+# ============================================================================
+
+def spice_number(text):
+    match = NUMBER.match(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def evaluate(text, known):
+    """A brace expression of the conditions: numbers, known names, + - * / and floor."""
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in known:
+            return known[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "floor" \
+                and len(node.args) == 1 and not node.keywords:
+            return float(math.floor(value(node.args[0])))
+        raise ValueError
+    return value(ast.parse(text, mode="eval").body)
+
+
+def conditions(path=CONDITIONS):
+    """Every .param of the conditions include, by name, in SI units."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        match = PARAM.match(line)
+        if not match:
+            raise ModelError(f"{path}: '{line}' is not one name = value")
+        name, word = match.group(1).lower(), match.group(2)
+        number = spice_number(word)
+        if number is None and word.startswith("{") and word.endswith("}"):
+            try:
+                number = evaluate(word[1:-1], values)
+            except (SyntaxError, ValueError, ZeroDivisionError):
+                number = None
+        if number is None or not math.isfinite(number):
+            raise ModelError(f"{path}: '{line}' is not a number or an expression of the names above it")
+        values[name] = number
+    missing = [name for name in CONDITION_NAMES if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return values
 
 
 # ============================================================================

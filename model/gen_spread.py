@@ -19,14 +19,13 @@ TITLE = """* model {part} spread deck
 WHAT = {"gm": "gm spread of the matched and fast cells",
         "comparator": "offset spread of the comparator"}
 
-GM_HEAD = """
-.param dv=31.9m
+GM_HEAD = """.include benches/include/conditions.inc
 
 * ============================================================================
 * Supply, common mode, master bias
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm cmsrc 0 1.0
+vcm cmsrc 0 {vcm}
 rcm cmsrc cm 100
 ccm cm 0 10p
 bbias vdd ibias i=10u*(temper+273.15)/300.15
@@ -46,17 +45,17 @@ xdac vdd 0 ibias hi lo lo lo lo lo lo vtail vfold vcp vcn bias_dac
 * the calibration input straight (sign 1) or reversed (sign -1); matched
 * copies held at mid-ramp, fast legs at vcm
 vsign sign 0 1
-einp inps cm sign 0 {dv/2}
-einn inns cm sign 0 {-dv/2}
+einp inps cm sign 0 {dv_cal/2}
+einn inns cm sign 0 {-dv_cal/2}
 rinp inps inp 100
 rinn inns inn 100
-vhold hold 0 0.9
-vhold_fast hold_fast 0 1.0
+vhold hold 0 {vmid}
+vhold_fast hold_fast 0 {vcm}
 """
 
-COMPARATOR_HEAD = """.param period=20n lead=5n span=6m nramp=120
+COMPARATOR_HEAD = """.include benches/include/conditions.inc
+.param period=20n lead=5n span=6m nramp=120
 .param vstep={2*span/nramp} tramp={lead + 5*period} tend={tramp + nramp*period}
-.param vthr=1.2 vrst=0.6
 .csparam period={period}
 .csparam span={span}
 .csparam vstep={vstep}

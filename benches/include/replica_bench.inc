@@ -1,27 +1,25 @@
 * ----------------------------------------------------------------------------
 * replica_bench.inc    DAC, core and trial sources of the replica benches
 * ----------------------------------------------------------------------------
-.param code=32 dv=31.9m
-.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.include benches/include/conditions.inc
 
 * ============================================================================
 * Supply, references, master bias
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm cmsrc 0 1.0
+vcm cmsrc 0 {vcm}
 rcm cmsrc cm 100
 ccm cm 0 10p
-vrst rstsrc 0 0.6
+vrst rstsrc 0 {vrst}
 rrst rstsrc vrst 100
 crst vrst 0 10p
-vthr thrsrc 0 1.2
+vthr thrsrc 0 {vthr}
 rthr thrsrc vthr 100
 cthr vthr 0 10p
-vcalp calpsrc 0 {1.0+dv/2}
+vcalp calpsrc 0 {vcm+dv_cal/2}
 rcalp calpsrc vcalp 100
 ccalp vcalp 0 10p
-vcaln calnsrc 0 {1.0-dv/2}
+vcaln calnsrc 0 {vcm-dv_cal/2}
 rcaln calnsrc vcaln 100
 ccaln vcaln 0 10p
 bbias vdd ibias i=10u*(temper+273.15)/300.15
@@ -57,14 +55,14 @@ vsmp sample 0 0
 vsmpb sample_b 0 {vdd}
 
 * ============================================================================
-* Q setting of 1, signal source and loads
+* Q select lines, signal source and loads
 * ============================================================================
-vsb sb 0 {vdd}
-vsbb sbb 0 0
-vsc sc 0 0
-vscb scb 0 {vdd}
-vsd sd 0 0
-vsdb sdb 0 {vdd}
+vsb sb 0 {vdd*lsb}
+vsbb sbb 0 {vdd*(1-lsb)}
+vsc sc 0 {vdd*lsc}
+vscb scb 0 {vdd*(1-lsc)}
+vsd sd 0 {vdd*lsd}
+vsdb sdb 0 {vdd*(1-lsd)}
 iin_src cm iin dc 0 ac 1
 rin iin cm 1meg
 cin iin 0 0.2p

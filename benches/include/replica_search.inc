@@ -13,7 +13,7 @@ repeat 6
   tran 0.2n 520n 0 1n
   meas tran vcr find v(xcore.cr) at=520n
   meas tran vcr2 find v(xcore.cr2) at=520n
-  let decision = (vcr - 1.2) + (0.6 - vcr2)
+  let decision = (vcr - level_thr) + (level_rst - vcr2)
   if decision < 0
     let trial = code_try
   end
@@ -26,8 +26,9 @@ reset
 tran 0.2n 520n 0 1n
 meas tran vcr find v(xcore.cr) at=520n
 meas tran vcr2 find v(xcore.cr2) at=520n
-let swing = (vcr - 0.6) + (1.2 - vcr2)
-let replica_f0 = 10 * swing / 1.2
+* each ramp should cover vthr - vrst at 10 MHz
+let swing = (vcr - level_rst) + (level_thr - vcr2)
+let replica_f0 = 10 * swing / (2 * (level_thr - level_rst))
 echo "code = $&trial"
 echo "replica_swing_v = $&swing"
 echo "replica_f0_mhz = $&replica_f0"

@@ -8,11 +8,10 @@
 * release, which is the calibration at a reset. A supply ramp cost a fifth of
 * the loop's CPU time and tests nothing that a row reads.
 
-.param code_set=32 bypass_set=0 q_set=2 release=0.3u clock_run=1
+* code and q_set come from the conditions; code is the one held at code_in
+.include benches/include/conditions.inc
+.param bypass_set=0 release=0.3u clock_run=1
 .csparam release_time={release}
-.param cb5={floor(code_set/32)} cb4={floor(code_set/16)-2*floor(code_set/32)}
-.param cb3={floor(code_set/8)-2*floor(code_set/16)} cb2={floor(code_set/4)-2*floor(code_set/8)}
-.param cb1={floor(code_set/2)-2*floor(code_set/4)} cb0={code_set-2*floor(code_set/2)}
 
 * ============================================================================
 * Supply
@@ -23,19 +22,19 @@ vlogic vlogic 0 dc {vdd}
 * ============================================================================
 * References, 100 ohm and 10 pF each
 * ============================================================================
-vcm_src cm_src 0 1.0
+vcm_src cm_src 0 {vcm}
 rcm cm_src vcm 100
 ccm vcm 0 10p
-vrst_src rst_src 0 0.6
+vrst_src rst_src 0 {vrst}
 rrst rst_src vrst 100
 crst vrst 0 10p
-vthr_src thr_src 0 1.2
+vthr_src thr_src 0 {vthr}
 rthr thr_src vthr 100
 cthr vthr 0 10p
-vcalp_src calp_src 0 {1.0+dv_cal/2}
+vcalp_src calp_src 0 {vcm+dv_cal/2}
 rcalp calp_src vcalp 100
 ccalp vcalp 0 10p
-vcaln_src caln_src 0 {1.0-dv_cal/2}
+vcaln_src caln_src 0 {vcm-dv_cal/2}
 rcaln caln_src vcaln 100
 ccaln vcaln 0 10p
 
@@ -58,21 +57,21 @@ vrst_n_src rst_n_n 0 dc 0 pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
 xrst_n rst_n_n 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__inv_2
 vbyp_src byp_n 0 dc {vdd*(1-bypass_set)}
 xbyp byp_n 0 0 vlogic vlogic cal_bypass sky130_fd_sc_hd__inv_2
-vq1_src q1_n 0 dc {vdd*(1-floor(q_set/2))}
+vq1_src q1_n 0 dc {vdd*(1-q1)}
 xq1 q1_n 0 0 vlogic vlogic q_sel1 sky130_fd_sc_hd__inv_2
-vq0_src q0_n 0 dc {vdd*(1-(q_set-2*floor(q_set/2)))}
+vq0_src q0_n 0 dc {vdd*(1-q0)}
 xq0 q0_n 0 0 vlogic vlogic q_sel0 sky130_fd_sc_hd__inv_2
-vci5 ci5_n 0 dc {vdd*(1-cb5)}
+vci5 ci5_n 0 dc {vdd*(1-b5)}
 xci5 ci5_n 0 0 vlogic vlogic code_in5 sky130_fd_sc_hd__inv_2
-vci4 ci4_n 0 dc {vdd*(1-cb4)}
+vci4 ci4_n 0 dc {vdd*(1-b4)}
 xci4 ci4_n 0 0 vlogic vlogic code_in4 sky130_fd_sc_hd__inv_2
-vci3 ci3_n 0 dc {vdd*(1-cb3)}
+vci3 ci3_n 0 dc {vdd*(1-b3)}
 xci3 ci3_n 0 0 vlogic vlogic code_in3 sky130_fd_sc_hd__inv_2
-vci2 ci2_n 0 dc {vdd*(1-cb2)}
+vci2 ci2_n 0 dc {vdd*(1-b2)}
 xci2 ci2_n 0 0 vlogic vlogic code_in2 sky130_fd_sc_hd__inv_2
-vci1 ci1_n 0 dc {vdd*(1-cb1)}
+vci1 ci1_n 0 dc {vdd*(1-b1)}
 xci1 ci1_n 0 0 vlogic vlogic code_in1 sky130_fd_sc_hd__inv_2
-vci0 ci0_n 0 dc {vdd*(1-cb0)}
+vci0 ci0_n 0 dc {vdd*(1-b0)}
 xci0 ci0_n 0 0 vlogic vlogic code_in0 sky130_fd_sc_hd__inv_2
 
 * ============================================================================

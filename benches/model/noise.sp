@@ -3,7 +3,7 @@
 * noise.sp    input-referred noise at the model's calibrated code
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.param dv_cal=31.9m load_noisy=0
+.param load_noisy=0
 .include benches/include/testbench.inc
 .model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 * short-circuit lp current through a 1 V/A sense, noiseless termination
@@ -12,7 +12,7 @@ hsense_lp lp_noise 0 vsense_lp 1
 .control
 * The code is held through cal_bypass and code_in with the clock stopped,
 * so the operating point needs no transient.
-alterparam code_set = @CODE@
+alterparam code = @CODE@
 alterparam bypass_set = 1
 alterparam clock_run = 0
 reset

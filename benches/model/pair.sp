@@ -3,15 +3,14 @@
 * pair.sp    replica copy current against output level and code
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.param code=32 sign=1 dv=31.9m
-.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.include benches/include/conditions.inc
+.param sign=1
 
 * ============================================================================
 * Supply, common mode, master bias
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm cmsrc 0 1.0
+vcm cmsrc 0 {vcm}
 rcm cmsrc cm 100
 ccm cm 0 10p
 bbias vdd ibias i=10u*(temper+273.15)/300.15
@@ -40,14 +39,14 @@ xdac vdd 0 ibias c5 c4 c3 c2 c1 c0 half vtail vfold vcp vcn bias_dac
 * ============================================================================
 * the calibration input, straight (sign 1) or reversed (sign -1), through
 * the bench's 100 ohm; the copy's output is held by the swept source
-einp inps cm sign 0 {dv/2}
-einn inns cm sign 0 {-dv/2}
+einp inps cm sign 0 {dv_cal/2}
+einn inns cm sign 0 {-dv_cal/2}
 vsign sign 0 {sign}
 rinp inps inp 100
 rinn inns inn 100
 xrep vdd 0 inp inn vtail vfold vcp vcn out na ota_core
 cw_na na 0 3f
-vout out 0 0.9
+vout out 0 {vmid}
 
 .control
 foreach code 0 16 32 48 63

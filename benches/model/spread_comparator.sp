@@ -4,9 +4,9 @@
 * ----------------------------------------------------------------------------
 * Typed out by model/gen_spread.py; edit the generator, not this file.
 .option num_threads=1
+.include benches/include/conditions.inc
 .param period=20n lead=5n span=6m nramp=120
 .param vstep={2*span/nramp} tramp={lead + 5*period} tend={tramp + nramp*period}
-.param vthr=1.2 vrst=0.6
 .csparam period={period}
 .csparam span={span}
 .csparam vstep={vstep}

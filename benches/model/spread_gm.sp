@@ -4,14 +4,13 @@
 * ----------------------------------------------------------------------------
 * Typed out by model/gen_spread.py; edit the generator, not this file.
 .option num_threads=1
-
-.param dv=31.9m
+.include benches/include/conditions.inc
 
 * ============================================================================
 * Supply, common mode, master bias
 * ============================================================================
 vdd vdd 0 {vdd}
-vcm cmsrc 0 1.0
+vcm cmsrc 0 {vcm}
 rcm cmsrc cm 100
 ccm cm 0 10p
 bbias vdd ibias i=10u*(temper+273.15)/300.15
@@ -31,12 +30,12 @@ xdac vdd 0 ibias hi lo lo lo lo lo lo vtail vfold vcp vcn bias_dac
 * the calibration input straight (sign 1) or reversed (sign -1); matched
 * copies held at mid-ramp, fast legs at vcm
 vsign sign 0 1
-einp inps cm sign 0 {dv/2}
-einn inns cm sign 0 {-dv/2}
+einp inps cm sign 0 {dv_cal/2}
+einn inns cm sign 0 {-dv_cal/2}
 rinp inps inp 100
 rinn inns inn 100
-vhold hold 0 0.9
-vhold_fast hold_fast 0 1.0
+vhold hold 0 {vmid}
+vhold_fast hold_fast 0 {vcm}
 xcore0 vdd 0 inp inn vtail vfold vcp vcn out0 na0 ota_core
 vout0 out0 hold 0
 xcore1 vdd 0 inp inn vtail vfold vcp vcn out1 na1 ota_core
