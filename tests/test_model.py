@@ -204,6 +204,42 @@ def test_garbled_netlist_fails(text):
 
 
 # ============================================================================
+# Bench conditions
+# ============================================================================
+
+def test_conditions_read():
+    from model.decks import conditions
+    values = conditions()
+    assert values["vcm"] == pytest.approx(1.0)
+    assert values["vthr"] - values["vrst"] == pytest.approx(0.6)
+    assert values["dv_cal"] == pytest.approx(31.9e-3)
+    assert values["vmid"] == pytest.approx(0.9)
+    assert [values[f"b{bit}"] for bit in range(5, -1, -1)] == [1, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("text", [
+    ".param vcm = 1.0\n.param vrst = 0.6\n.param vthr = 1.2\n.param dv_cal = 31.9q\n",
+    ".param vcm = 1.0\n.param vrst 0.6\n.param vthr = 1.2\n.param dv_cal = 31.9m\n",
+    ".param vcm = 1.0 vrst = 0.6\n.param vthr = 1.2\n.param dv_cal = 31.9m\n",
+    ".param vcm = 1.0\n.param vrst = 0.6\n.param vthr = 1.2\n.param dv_cal = {vdd/2}\n",
+    ".param vcm = 1.0\n.param vrst = 0.6\n.param dv_cal = 31.9m\n.param vmid = {(vrst + vthr)/2}\n",
+    ".param vcm = 1.0\n.param vrst = 0.6\n.param vthr = 1.2\n.param dv_cal = 31.9m\n",
+])
+def test_garbled_conditions_fail(tmp_path, text):
+    from model.decks import conditions
+    path = tmp_path / "conditions.inc"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        conditions(path)
+
+
+def test_missing_conditions_fail(tmp_path):
+    from model.decks import conditions
+    with pytest.raises(ModelError):
+        conditions(tmp_path / "none.inc")
+
+
+# ============================================================================
 # Runs
 # ============================================================================
 
