@@ -13,8 +13,11 @@
 .param vthr    = 1.2
 .param dv_cal  = 31.9m
 
-* mid-ramp level of the replica, where its copies are characterised
-.param vmid    = {(vrst + vthr)/2}
+* Mid-ramp level of the replica, (vrst + vthr)/2, where its copies are
+* characterised. It is typed rather than computed, because the model's lead
+* deck holds devices with every terminal at this level, and their capacitance
+* moves by 1% with its last bit; the model's test checks the sum.
+.param vmid    = 0.9
 
 * ============================================================================
 * Code and Q setting
