@@ -102,7 +102,8 @@ vs2_ap2 o2_ap2 hold 0
 
 * OTA3 takes v2 at its inverting input, as in the core
 xota3 vdd 0 ref3 sig3 vtail vfold vcp vcn o3_v1 na_3 ota_core
-xtap3 vdd 0 na_3 vtail vfold vcp vcn o3_lp o3_hp ota_tap
+xota_lp vdd 0 sig3 ref3 vtail vfold vcp vcn o3_lp na_lp ota_core
+xota_hp vdd 0 ref3 sig3 vtail vfold vcp vcn o3_hp na_hp ota_core
 vs3_v1 o3_v1 hold 0
 vs3_lp o3_lp hold 0
 vs3_hp o3_hp hold 0
@@ -113,6 +114,8 @@ cw_pb_2 pb_2 0 3f
 cw_na_2 na_2 0 3f
 cw_nb_2 nb_2 0 3f
 cw_na_3 na_3 0 3f
+cw_na_lp na_lp 0 3f
+cw_na_hp na_hp 0 3f
 
 .control
 

@@ -52,9 +52,6 @@ xdb5 vdd 0 cm pb_2 na_2 vcp vcn ota_leg
 xo1 vdd 0 v1 cm vtail vfold vcp vcn v2h na_1 ota_core
 vv2h v2h 0 {vcm}
 xo3 vdd 0 cm cm vtail vfold vcp vcn v1 na_3 ota_core
-xt3 vdd 0 na_3 vtail vfold vcp vcn lph hph ota_tap
-vlph lph 0 {vcm}
-vhph hph 0 {vcm}
 xi0 vdd 0 cm cm vtail vcp vcn pa_0 pb_0 na_0 nb_0 vdd 0 0 vdd 0 vdd ota_core_fast
 xl0 vdd 0 v1 pb_0 na_0 vcp vcn ota_leg
 xrz v1 ctop 0 sky130_fd_pr__res_high_po w=2 l=2.5

@@ -22,7 +22,10 @@ xota2 vdd vss v1 vcm vtail vcp vcn pa_2 pb_2 na_2 nb_2 sb sbb sc scb sd sdb ota_
 * OTA3 has its inputs swapped for -gm v2
 xota1 vdd vss v1 vcm vtail vfold vcp vcn v2 na_1 ota_core
 xota3 vdd vss vcm v2 vtail vfold vcp vcn v1 na_3 ota_core
-xtap3 vdd vss na_3 vtail vfold vcp vcn lp hp ota_tap
+* lp and the lp part of hp are twins of OTA3 on v2, so both sides of a pair
+* reach each pin and OTA3's distortion is undone at lp
+xota_lp vdd vss v2 vcm vtail vfold vcp vcn lp na_lp ota_core
+xota_hp vdd vss vcm v2 vtail vfold vcp vcn hp na_hp ota_core
 
 * 0.35 pF on the follower node keeps its loop above 60 degrees of phase margin
 * with any source; it puts the common input pole near 30 MHz

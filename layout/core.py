@@ -26,7 +26,7 @@ SCHEMATIC = ROOT / "build" / "layout" / "core.spice"
 # and OTA1, and the capacitor array with the replica's switches comes last.
 
 TOP_TIER       = ["xota_in", "xota2", "xota_rp", "xota_rn", "small"]
-BOTTOM_TIER    = ["xtap3", "xota3", "bridge", "xota1", "passives"]
+BOTTOM_TIER    = ["xota_hp", "xota_lp", "xota3", "bridge", "xota1", "passives"]
 MIRRORED       = ["xota3", "xota_rp"]
 ALIGN          = ("xota_in", "bridge")
 COLUMN_UNITS   = 7

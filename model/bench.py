@@ -118,13 +118,13 @@ def lead_deck(core):
     return "\n".join(lines) + "\n"
 
 
-# The OTA deck wires OTA1, OTA2 with its six legs, and OTA3 with its tap as
+# The OTA deck wires OTA1, OTA2 with its six legs, and OTA3 with the lp and hp cells as
 # the core does, under the core's instance names, so every net that the
 # drawn core extracts inside them takes its capacitance here, in place of the
 # schematic's wire estimates. Couplings are counted to ground.
-OTA_INSTANCES = ("xota1", "xota2", "xota3", "xtap3", "xleg_o2_v1", "xleg_o2_bp", "xleg_o2_hp",
+OTA_INSTANCES = ("xota1", "xota2", "xota3", "xota_lp", "xota_hp", "xleg_o2_v1", "xleg_o2_bp", "xleg_o2_hp",
                  "xleg_o2_bs", "xleg_o2_ap1", "xleg_o2_ap2")
-OTA_LINES     = ("na_1", "pa_2", "pb_2", "na_2", "nb_2", "na_3")
+OTA_LINES     = ("na_1", "pa_2", "pb_2", "na_2", "nb_2", "na_3", "na_lp", "na_hp")
 OTA_ESTIMATE  = 3e-15
 
 

@@ -63,7 +63,10 @@ def ota_lines():
         "* OTA3 has its inputs swapped for -gm v2\n",
         f"xota1 vdd vss v1 vcm {matched} v2 na_1 ota_core\n",
         f"xota3 vdd vss vcm v2 {matched} v1 na_3 ota_core\n",
-        f"xtap3 vdd vss na_3 {matched} lp hp ota_tap\n",
+        "* lp and the lp part of hp are twins of OTA3 on v2, so both sides of a pair\n"
+        "* reach each pin and OTA3's distortion is undone at lp\n",
+        f"xota_lp vdd vss v2 vcm {matched} lp na_lp ota_core\n",
+        f"xota_hp vdd vss vcm v2 {matched} hp na_hp ota_core\n",
         "\n* 0.35 pF on the follower node keeps its loop above 60 degrees of phase margin\n"
         "* with any source; it puts the common input pole near 30 MHz\n",
         "xcin iin vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1\n",
