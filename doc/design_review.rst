@@ -313,3 +313,145 @@ in signoff/pending with their best figures.
      - moderate
      - Ten kept while the loop converges; up to 15 fit within 4 us.
      - ``loop`` bench (cal_time_us and the code reached at every corner).
+
+4 Findings of the review of the drawn core and of decisions D1 to D8
+=====================================================================
+
+The drawn core of commit 14cb8ad was measured on its extraction, and the plan's
+decisions D1 to D8 were reviewed once more by reading. The findings below give
+the state of this revision. A fix that is still open names the row of
+signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R36
+     - Dynamic range 29 to 34 dB; OTA3 with its class-A taps held about 40%
+       of the noise power, the DAC lines 21% and the fast cells' NMOS
+       mirrors 18% as flicker.
+     - serious
+     - The taps are replaced by balanced twin cells (D1): 34.3 dB at tt and
+       32.5 dB at ss_hot. C of 0.886 pF (D3), flicker under 10% (D6) and the
+       per-source budget remain open; the budget's floor is 40.3 dB at
+       ss_hot, above the 22.3 nA that the row allows.
+     - ``noise`` bench at tt and ss_hot with its block table;
+       dynamic_range in signoff/pending.
+   * - R37
+     - Gain-setting pfet_01v8_lvt fingers of 0.875 um2 in every leg and
+       fast-cell diode.
+     - serious
+     - Open. A folded fast cell with pfet_01v8 and nfet_01v8 gain devices
+       was built and measured (copy gains 1.7 to 2.5% one sigma), and not
+       taken in, because its OTA2 delay of 3.6 ns lost the loop's fit (note
+       on the attempt for C of 0.886 pF).
+     - f0_calibrated on every sample, in signoff/pending.
+   * - R38
+     - Slow output copies: the lp copy's own pole near 25 MHz.
+     - serious
+     - The lp and hp taps are gone; lp is a matched cell's folded output.
+       The fast cells' own copies are unchanged, and D4 with its copy_pole
+       row waits for the fast cell that meets D2.
+     - ``loop`` bench (Q 0.95 to 1.07, all-pass phase); copy bench of the
+       next fast cell.
+   * - R39
+     - 11 of 30 samples and the Q setting of 0.71 gave no fitted pair.
+     - serious
+     - The fit is unchanged. The circuit's fix follows R37 and R38.
+     - f0_calibrated with a value on every sample.
+   * - R40
+     - The replica does not track the drawn core: -3.6 to +3.8%.
+     - serious
+     - Open until the core is drawn by a short placement script with the
+       replica beside its twins.
+     - ``replica`` bench; replica_tracking in signoff/pending.
+   * - R41
+     - The layout is a general placer and router of 1,728 lines.
+     - moderate
+     - Open, with R40.
+     - DRC, LVS and replica_tracking on the new drawing.
+   * - R42
+     - CI took 46 minutes and 266 CPU-minutes.
+     - moderate
+     - Open. The lead-sink fault still reruns the model bench at every
+       corner.
+     - ci_time in signoff/pending.
+   * - R43
+     - Bench conditions typed in nine files, qspread.sp at 29.8 mV.
+     - moderate
+     - One include, benches/include/conditions.inc, read by every deck and
+       by the model.
+     - Every bench; the model's test of the include.
+   * - R44
+     - Input impedance near 9.4 kOhm, not stated.
+     - moderate
+     - ``zin`` bench: 8.6 kOhm up to 1 MHz and 8.4 kOhm at 10 MHz at tt
+       (code 26 held).
+     - ``zin`` bench.
+   * - R45
+     - make picture fails.
+     - moderate
+     - Open, with the new drawing.
+     - ``make picture``.
+   * - R46
+     - vcm stayed at 1.0 V and the legs miss 5 MOhm at ss_hot.
+     - moderate
+     - vcm stays at 1.0 V: the lvt pair of the matched cell at ss_hot and
+       code 63 needs 0.85 V of Vgs, which leaves its tail no room at a vcm
+       of 0.85 V, and the fold output gained nothing there (2.05 against
+       2.09 MOhm). The legs' output resistance stays open.
+     - ``leg`` and ``span`` benches; leg_output_resistance in
+       signoff/pending.
+   * - R47
+     - The noise floor left out the mirrors that D1 keeps.
+     - serious
+     - The budget counts every device between each pair and lp: 34.0 nA at
+       ss_hot, 40.3 dB, against 22.3 nA. The dynamic range row stays
+       pending with its best figure.
+     - Budget's noise table against the ``noise`` bench.
+   * - R48
+     - D1 against the folded cell of OTA3.
+     - serious
+     - lp and hp are matched cells of their own on v2, with their inputs
+       swapped for hp.
+     - ``thd`` bench: 0.13 to 0.65% at the five corners.
+   * - R49
+     - D2, D4 and D6 together at the lowest code.
+     - serious
+     - Matching and speed by role, as the budget sets them. Open with R37.
+     - f0_calibrated, copy bench of the next fast cell.
+   * - R50
+     - The plan's fit text was stale.
+     - serious
+     - The fit in use divides bp by s·(2·bs − ap) and is not widened.
+     - meas/acfit.py and its tests.
+   * - R51
+     - OTA2's Q setting moves f0 through the diode's width.
+     - serious
+     - Open. The folded fast cell held tau2 within 0.03 to 0.05 ns over the
+       settings at code 32, and was not taken in (R37).
+     - ``qspread`` bench; f0_q_spread in signoff/pending.
+   * - R52
+     - Twenty integration clocks do not fit with 13 settle clocks.
+     - moderate
+     - 16 integration clocks stay.
+     - ``loop`` bench, calibration_time.
+   * - R53
+     - A smaller C raises the legs' share of 1/Q.
+     - moderate
+     - The leg output resistance row stays binding; C stays at 1.69 pF in
+       this revision.
+     - leg_output_resistance in signoff/pending.
+   * - R54
+     - The replica's copies lag at the swap.
+     - moderate
+     - Measured, and bounded rather than fixed: a one-clock dump of the
+       copies at the swap lengthens the 16-clock ramps by a near-constant
+       share, which the calibration input takes up; its spread over the
+       corners stays inside the 0.4% of the replica budget.
+     - ``replica`` bench, swap_lag_pct.

@@ -250,7 +250,9 @@ class Model:
 
     def replica_at(self, code):
         voltage, up, down = copy_at(self.tables, self.gain, code)
-        return replica.Replica(voltage, up, down, self.c_rise, self.c_fall, HALF_TIME, self.vrst, self.vthr)
+        # the replica OTAs are twins of OTA1, so OTA1's delay is the copies' lag
+        lag = self.tau1(code) * 1e-9
+        return replica.Replica(voltage, up, down, self.c_rise, self.c_fall, HALF_TIME, self.vrst, self.vthr, lag)
 
     def decision_terms(self, code):
         if code not in self.linear:

@@ -15,6 +15,7 @@ class Replica:
     the calibration input straight (+dV) and reversed (-dV), in A
     c_rise, c_fall: total capacitance of Cr and of Cr2 during the ramps (F)
     half_time: one half of the integration window (s)
+    swap_lag: delay of a copy's current behind the swapped input (s)
     """
     voltage: np.ndarray
     current_up: np.ndarray
@@ -24,6 +25,7 @@ class Replica:
     half_time: float
     vrst: float
     vthr: float
+    swap_lag: float = 0.0
 
 
 STEPS_PER_HALF = 100
@@ -36,11 +38,13 @@ STEPS_PER_HALF = 100
 # the input and copies swapped; Cr2 starts at vthr and takes the other two.
 # Each copy's current follows its output level through the table, which
 # carries the pair's compression at dV and the copy's output conductance.
+# A copy reaches its new capacitor still carrying the old sign, and reverses
+# with its own delay, so the second half loses twice the lag at full current.
 
-def ramp(start, table, scales, capacitance, half_time, voltage):
+def ramp(start, table, scales, capacitance, half_time, voltage, swap_lag=0.0):
     level = start
-    step = half_time / STEPS_PER_HALF
-    for scale in scales:
+    for scale, duration in zip(scales, (half_time, half_time - 2 * swap_lag)):
+        step = duration / STEPS_PER_HALF
         def slope(v):
             if v < voltage[0] or v > voltage[-1]:
                 raise ValueError(f"ramp at {v:.3f} V leaves the copy table")
@@ -57,9 +61,9 @@ def ramp(start, table, scales, capacitance, half_time, voltage):
 def end_levels(replica, plus_scale=1.0, minus_scale=1.0):
     """Cr and Cr2 at the end of the window; the scales are the two copies' gains."""
     rise = ramp(replica.vrst, replica.current_up, (plus_scale, minus_scale),
-                replica.c_rise, replica.half_time, replica.voltage)
+                replica.c_rise, replica.half_time, replica.voltage, replica.swap_lag)
     fall = ramp(replica.vthr, replica.current_down, (minus_scale, plus_scale),
-                replica.c_fall, replica.half_time, replica.voltage)
+                replica.c_fall, replica.half_time, replica.voltage, replica.swap_lag)
     return rise, fall
 
 

@@ -127,6 +127,15 @@ def test_constant_current_ramp():
     assert fall == pytest.approx(1.2 - 3e-6 * 320e-9 / 1.6e-12, rel=1e-9)
 
 
+def test_swap_lag_shortens_second_half():
+    # a 2 ns lag takes 4 ns of full current off the second half of each ramp
+    lagged = flat_replica(3e-6)
+    lagged.swap_lag = 2e-9
+    rise, fall = replica.end_levels(lagged)
+    assert rise == pytest.approx(0.6 + 3e-6 * 316e-9 / 1.6e-12, rel=1e-9)
+    assert fall == pytest.approx(1.2 - 3e-6 * 316e-9 / 1.6e-12, rel=1e-9)
+
+
 def test_decision_sign():
     exact = 0.6 * 1.6e-12 / 320e-9
     assert replica.reads_high(flat_replica(exact * 1.01))

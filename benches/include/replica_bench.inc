@@ -47,8 +47,11 @@ ven en 0 {vdd}
 venb en_b 0 0
 vrs rst 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.2n 0)
 vrsb rst_b 0 dc 0 pwl(0 0 200n 0 200.2n {vdd})
-vjn join 0 dc 0 pwl(0 0 180n 0 180.2n {vdd})
-vjnb join_b 0 dc {vdd} pwl(0 {vdd} 180n {vdd} 180.2n 0)
+* dump_at opens a one-clock dump of the copies to vcm; the default lies past
+* every run
+.param dump_at = 2u
+vjn join 0 dc 0 pwl(0 0 180n 0 180.2n {vdd} {dump_at} {vdd} {dump_at+0.2n} 0 {dump_at+20n} 0 {dump_at+20.2n} {vdd})
+vjnb join_b 0 dc {vdd} pwl(0 {vdd} 180n {vdd} 180.2n 0 {dump_at} 0 {dump_at+0.2n} {vdd} {dump_at+20n} {vdd} {dump_at+20.2n} 0)
 vsw swap 0 dc 0 pwl(0 0 360n 0 360.2n {vdd})
 vswb swap_b 0 dc {vdd} pwl(0 {vdd} 360n {vdd} 360.2n 0)
 vsmp sample 0 0
