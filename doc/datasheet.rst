@@ -16,8 +16,10 @@ at every reset release by an on-chip calibration, so no part is trimmed at
 test.
 
 The core is a two-integrator loop of four single-ended OTAs on two grounded
-MIM capacitors. OTA1, OTA3 and the two replica OTAs are one matched cell, a
-degenerated lvt NMOS pair folded into PMOS sources. The follower OTA_in and
+MIM capacitors. OTA1, OTA3, the lp and hp outputs and the two replica OTAs
+are one matched cell, a degenerated lvt NMOS pair folded into PMOS sources.
+lp and hp are twins of OTA3 on v2, so both sides of a pair reach every
+output. The follower OTA_in and
 the damping OTA2 are a small fast cell whose output legs copy the currents to
 the pins. Q is set by q_sel through the diode units of OTA2. A phase lead in
 series with each capacitor (a PMOS device in triode, gated from a diode at vcm
@@ -37,7 +39,7 @@ The block diagram below shows the signal path and the calibration loop.
 
    iin ─► OTA_in ──(+Iin copies)──► v1 ──► OTA1 ──► v2        C1 + lead1 on v1, C2 + lead2 on v2
             │  (follower)            ▲ ▲              │
-            │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1; lp, hp taps)
+            │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1; twins give lp, −lp into hp)
             │                        └──── OTA2 ◄── v1   (damping k·gm = gm/Q, bp copy)
             └─► copies summed at pins: lp bp hp bs ap
 

@@ -2,12 +2,12 @@
 
 Llanotune is a self-calibrating current-mode universal biquad for the analog baseband of a low-IF receiver, on SKY130 (sky130_fd_pr devices). One input current gives low-pass, band-pass, high-pass, notch and all-pass output currents. The pole frequency is 10 MHz and is set at every reset release by an on-chip calibration: two replica OTAs, twins of the two integrating OTAs, measure gm/C against the clock and two reference levels, a StrongARM comparator judges them, and a successive-approximation search sets a 6-bit code that scales the bias of every OTA together.
 
-OTA1, OTA3 and the replica OTAs are one matched cell: a degenerated lvt NMOS pair folded into two PMOS sources, with side b reaching the output through its fold cascode and side a through one nfet_01v8 mirror, so no PMOS ratio sits in the gain. OTA_in and OTA2 are a small fast cell with push-pull legs; OTA2's Q-select diode units steer their current to vss when not selected. The phase leads in series with C1 and C2 are PMOS devices in triode, gated from a diode at vcm that follows the calibrated current.
+OTA1, OTA3, the lp and hp outputs and the replica OTAs are one matched cell: a degenerated lvt NMOS pair folded into two PMOS sources, with side b reaching the output through its fold cascode and side a through one nfet_01v8 mirror, so no PMOS ratio sits in the gain. lp and hp are twins of OTA3 on v2 (hp with its inputs swapped), so both sides of a pair reach every output. OTA_in and OTA2 are a small fast cell with push-pull legs; OTA2's Q-select diode units steer their current to vss when not selected. The phase leads in series with C1 and C2 are PMOS devices in triode, gated from a diode at vcm that follows the calibrated current.
 
 ```
  iin ─► OTA_in ──(+Iin copies)──► v1 ──► OTA1 ──► v2        C1 + lead1 on v1, C2 + lead2 on v2
           │  (follower)            ▲ ▲              │
-          │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1; lp, hp taps)
+          │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1; twins give lp, −lp into hp)
           │                        └──── OTA2 ◄── v1   (damping k·gm = gm/Q, bp copy)
           └─► copies summed at pins: lp bp hp bs ap
 
