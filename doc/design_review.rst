@@ -346,10 +346,14 @@ signoff/pending that holds it.
      - Gain-setting pfet_01v8_lvt fingers of 0.875 um2 in every leg and
        fast-cell diode.
      - serious
-     - Open. A folded fast cell with pfet_01v8 and nfet_01v8 gain devices
-       was built and measured (copy gains 1.7 to 2.5% one sigma), and not
-       taken in, because its OTA2 delay of 3.6 ns lost the loop's fit (note
-       on the attempt for C of 0.886 pF).
+     - Open. Two folded fast cells with pfet_01v8 and nfet_01v8 gain
+       devices were built and measured, and neither was taken in: the first
+       had an OTA2 delay of 3.6 ns (note on the attempt for C of 0.886 pF);
+       the second, with lines one and a half copies wide, held the delay at
+       1.47 ns, flat within 0.01 ns over the Q settings, and put every copy's
+       own pole at 97 MHz or above, but the loop's fit found a root near
+       22 MHz at every corner (note on the attempt on the fast cell with
+       lines faster than their copies).
      - f0_calibrated on every sample, in signoff/pending.
    * - R38
      - Slow output copies: the lp copy's own pole near 25 MHz.
@@ -433,8 +437,9 @@ signoff/pending that holds it.
    * - R51
      - OTA2's Q setting moves f0 through the diode's width.
      - serious
-     - Open. The folded fast cell held tau2 within 0.03 to 0.05 ns over the
-       settings at code 32, and was not taken in (R37).
+     - Open. The second folded fast cell held tau2 within 0.01 ns over the
+       settings at codes 16 to 48 at every corner, and was not taken in
+       (R37).
      - ``qspread`` bench; f0_q_spread in signoff/pending.
    * - R52
      - Twenty integration clocks do not fit with 13 settle clocks.
