@@ -104,10 +104,10 @@ The copy ratios miss the 3% aim for matching by up to a factor of 1.6 at code 16
 
 ## 6 In the loop
 
-Wired into the core (tools/gen_core.py with the instance lines above, benches/ota.sp and the model's spread deck to match, `make extracted`, then `signoff sim signoff/llanotune.toml loop --corner C --samples 0 -j 1` on 26 December), the search ended at the usual codes, and the band-pass response at tt peaked at 10.0 MHz with |lp| of 0.997 at 10 MHz. The fit gave no figure at any corner: it found the pair at 11.4 to 11.7 MHz with a real root at 21.9 to 25.4 MHz, within three times the pair. With the present fast cell the same fit at tt has its pair at 9.85 MHz and its next root at 46.9 MHz. The follower's input copies (2 bs - ap) fell to 0.935 of the input at 10 MHz and 0.793 at 20 MHz, against 0.964 and 0.912 with the present cell, so the input now carries a pole near 20 MHz, which the ratio should cancel but the fit does not see cancelled. Which node adds the root was not found in the time of this attempt; ideal 1 nF capacitors on the cell's four bias lines were tried at tt as a first test (section 7).
+Wired into the core (tools/gen_core.py with the instance lines above, benches/ota.sp and the model's spread deck to match, `make extracted`, then `signoff sim signoff/llanotune.toml loop --corner C --samples 0 -j 1` on 26 December), the search ended at the usual codes, and the band-pass response at tt peaked at 10.0 MHz with |lp| of 0.997 at 10 MHz. The fit gave no figure at any corner: it found the pair at 11.4 to 11.7 MHz with a real root at 21.9 to 25.4 MHz, within three times the pair. With the present fast cell the same fit at tt has its pair at 9.85 MHz and its next root at 46.9 MHz. The follower's input copies (2 bs - ap) fell to 0.935 of the input at 10 MHz and 0.793 at 20 MHz, against 0.964 and 0.912 with the present cell, so the input now carries a pole near 20 MHz, which the ratio should cancel but the fit does not see cancelled. The root belongs to the drawing: with the core's schematic and its estimated wire loads in place of the extraction, the loop at tt fitted its pair at 9.20 MHz with Q of 1.005 (code 21), and ideal 1 nF capacitors on the cell's four bias lines changed that by under 0.1% (9.19 MHz, Q 1.006), so the bias lines are not the cause.
 
 The loop ran 6.5 minutes of wall time at tt against 2.1 minutes for the present cells under the same load, since the core holds 714 devices after reduction against 330, and CI, which runs the loop about 45 times, would approach its time limit.
 
 ## 7 Next step
 
-Find the node that puts the root near 22 MHz, from the ratio of each output to the input copies at tt, before the cell goes in again, and cut the device count of the OTA2 legs (four Q fingers, each with its own cascode and dump device, in each of six legs) to bring the loop's run time back near the present one.
+Find which drawn line puts the root near 22 MHz (the general placer draws the larger cell with longer lines), from the ratio of each output to the input copies at tt on the extraction, before the cell goes in again with the core drawn by a short placement script, and cut the device count of the OTA2 legs (four Q fingers, each with its own cascode and dump device, in each of six legs) to bring the loop's run time back near the present one.
