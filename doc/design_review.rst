@@ -351,9 +351,10 @@ signoff/pending that holds it.
        had an OTA2 delay of 3.6 ns (note on the attempt for C of 0.886 pF);
        the second, with lines one and a half copies wide, held the delay at
        1.47 ns, flat within 0.01 ns over the Q settings, and put every copy's
-       own pole at 97 MHz or above, but the loop's fit found a root near
-       22 MHz at every corner (note on the attempt on the fast cell with
-       lines faster than their copies).
+       own pole at 97 MHz or above, but on the drawn core the loop's fit
+       found a root near 22 MHz at every corner, which the schematic does
+       not show (note on the attempt on the fast cell with lines faster
+       than their copies).
      - f0_calibrated on every sample, in signoff/pending.
    * - R38
      - Slow output copies: the lp copy's own pole near 25 MHz.
