@@ -161,3 +161,34 @@ NMOS pair whose gates sit at vcm: at ss_cold the line sits 0.27 V above
 ground. A fast cell with pfet_01v8 copies therefore folds its pair, or feeds
 its PMOS lines from NMOS diodes. vcm stays at 1.0 V, because the lvt pair's
 tail has about 0.2 V at ss_cold there and would have none at 0.85 V.
+
+6 Measured on this revision
+===========================
+
+This revision keeps C at 1.69 pF and the fast cells with lvt diode lines, and
+takes in only the balanced lp and hp cells of D1, so the design point of
+section 1 is not yet built and the hand numbers above stand without a
+measured figure. The noise bench of the CI run of commit ed3593a (extracted
+core, .noise at the calibrated code) gives the following shares of the input
+noise power by block. Each device of the extracted core was assigned to its
+block by the nets of its line in the reduced netlist.
+
+======================================  ===========  ===========
+Block                                   tt, code 26  ss_hot, 39
+======================================  ===========  ===========
+lp cell (twin of OTA3 on v2)            25.6%        26.4%
+OTA1                                    17.9%        17.8%
+OTA_in with its diode lines             14.3%        13.9%
+OTA_in's legs                           13.6%        13.4%
+OTA2 with its diode lines               11.2%        11.1%
+OTA3                                    7.7%         7.3%
+OTA2's legs                             6.9%         6.8%
+DAC, leads and the rest                 under 1.5%   under 1.5%
+Total input noise                       67.9 nA      83.9 nA
+Flicker share                           29.8%        29.0%
+======================================  ===========  ===========
+
+Six nfet_01v8 mirror devices of W = 2 and L = 0.5 um in the fast cells carry
+6.3 to 6.7% each at tt, 39% together, of which 28 points are flicker, nearly
+all of the flicker share. D6 and the fast cell of D2 are meant to remove them. The lp cell's share against OTA3's (25.6 against
+7.7%) follows the weights of section 2 (2.87 against 1).
