@@ -162,17 +162,28 @@ held.
 
    Output currents and all-pass phase at tt for the four Q settings, from the
    loop bench with ``--at q_set=N`` on the extracted core (runs of
-   tools/plot_responses.py named in plots/responses.txt, commit 787d0a6 with
-   the noise and THD benches' parameter edits, code 26 in every run).
+   tools/plot_responses.py named in plots/responses.txt, code 26 in every
+   run).
 
-At the setting of 1 the fitted f0 is 9.95 MHz and Q 1.04 in these runs. At
-the setting of 2 Q reads 2.49. At the settings of 0.5 and 0.71 the responses
-are not clean second-order shapes. At 0.5 a real root near 5 MHz lies below
-the pair and hp peaks near 20 MHz, and at 0.71 a third root lies within three
-times the pair. The fit of the loop bench gives no value there. OTA2's delay
-at those settings is 5 to 7 ns (the diode units that q_sel switches load its
-lines), which the C1 lead does not follow. This is the pending row
-f0_q_spread.
+The following table gives the loop bench's fit at each Q setting in these
+runs.
+
+=========  ============  ============  ===================================================
+Q setting  f0 (MHz)      Q             Fit
+=========  ============  ============  ===================================================
+0.5        \-            \-            a real root at 4.98 MHz lies alone below the pair
+0.71       \-            \-            a root at 21.8 MHz within three times the pair
+1          9.84          0.982         fitted
+2          9.30          2.24          fitted
+=========  ============  ============  ===================================================
+
+At the settings of 0.5 and 0.71 the responses are not clean second-order
+shapes, and the fit of the loop bench gives no value. OTA2's delay at those
+settings is 3.5 to 7.5 ns at code 16 (the diode units that q_sel switches load
+its lines), which the C1 lead does not follow. This is the pending row
+f0_q_spread; the fast cell with Q-selected copy fingers on fixed lines, in
+the note on the attempt with lines faster than their copies, held that delay
+within 0.01 ns and was not taken in.
 
 7 Noise
 =======
@@ -191,32 +202,38 @@ not in these figures.
    from the noise bench on the extracted core (runs of tools/plot_noise.py
    named in plots/noise.txt).
 
-The input-referred noise integrated from 1 kHz to 20 MHz is 98.6 nA at tt,
-124.6 nA at ss_hot and 74.5 nA at ff_cold (noise bench of the CI run of commit
-bca80bd, from its dr_db). The dynamic range is the 3.54 µA rms input over it. ngspice integrates each
-frequency step with the gain at its upper end, so its total runs about 9%
-above the integral of its own density where the gain falls (98.6 against
-90.6 nA at tt), and the dynamic range reads about 0.7 dB low.
+The input-referred noise integrated from 1 kHz to 20 MHz is 67.9 nA at tt,
+83.9 nA at ss_hot and 52.7 nA at ff_cold (noise bench of the CI run named in
+section 4, from its dr_db), against 98.6, 124.6 and 74.5 nA with the class-A
+lp and hp taps of the previous revision. The dynamic range is the 3.54 µA rms
+input over it. ngspice integrates each frequency step with the gain at its
+upper end, so its total runs about 9% above the integral of its own density
+where the gain falls, and the dynamic range reads about 0.7 dB low.
 
-The following table gives the largest sources at tt, as shares of the
-integrated input noise power (noise bench, the run named in plots/noise.txt).
-Flicker noise is 15.7% of the total.
+The following table gives the shares of the integrated input noise power by
+block at tt (noise bench of the same run; each device of the extracted core
+assigned to its block by the nets of its line in the reduced netlist).
+Flicker noise is 29.8% of the total.
 
 ==============================================  =====
-Source (device of the extracted core)           Share
+Block                                           Share
 ==============================================  =====
-OTA3 fold source, side a (pfet_01v8, 48/2)      10.3%
-OTA3 mirror diode, side a (nfet_01v8, 2/3.5)    5.8%
-OTA3 tail (nfet_01v8, 24/4)                     5.7%
-OTA3 lp/hp tap mirror (nfet_01v8, 2/3.5)        5.0%
-DAC fold sinks (two devices)                    8.6%
-OTA3 pair, side a and side b (lvt, 6/1)         7.2%
+lp cell (twin of OTA3 on v2)                    25.6%
+OTA1                                            17.9%
+OTA_in with its diode lines                     14.3%
+OTA_in's legs                                   13.6%
+OTA2 with its diode lines                       11.2%
+OTA3                                            7.7%
+OTA2's legs                                     6.9%
+DAC, leads and the rest                         1.5%
 ==============================================  =====
 
-OTA3's devices dominate, because its taps are class A and see side a alone,
-so its tail, fold-source and mirror noise reaches lp unbalanced. The
-dynamic-range row is missed by about 13 dB; the attempts are in the notes on
-attempts 1 to 4 and on the dynamic range.
+Six nfet_01v8 mirror devices of the fast cells (W = 2, L = 0.5 um) carry 39%
+of the noise power, 28 points of it flicker. The lp cell weighs most among the
+matched cells, because its noise reaches lp without the filter's gain in
+front of it. The dynamic-range row is missed by 7.5 to 11.5 dB; the budget
+document gives the floor of the balanced topology (40.3 dB at ss_hot), and the
+attempts are in the notes on attempts 1 to 5 and on the dynamic range.
 
 8 Linearity
 ===========

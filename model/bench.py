@@ -348,15 +348,6 @@ def main():
     input_na = need(noise, "input_noise_na", "noise deck")
     dr_db = 20 * math.log10(SIGNAL_RMS / (input_na * 1e-9))
 
-    # the transistors, once at this corner
-    loop, loop_folder = runner.run("loop", body("benches/loop.sp"))
-    try:
-        measured = measure_file(loop_folder / "ac_cal.dat")
-    except MeasError as error:
-        raise ModelError(f"loop: {error}") from None
-    loop_f0 = measured["f0_mhz"]
-    loop_code = need(loop, "code", "loop deck")
-
     print(f"from the model (block decks at {env['SIGNOFF_CORNER']}, extracted core's capacitances):")
     print(f"code = {code}")
     print(f"f0_mhz = {f0 / 1e6:.6g}")
@@ -376,6 +367,19 @@ def main():
     print(f"comparator_sigma_mv = {sigma_offset * 1e3:.6g}")
     print(f"input_noise_na = {input_na:.6g}")
     print(f"dr_db = {dr_db:.6g}")
+
+    # The transistors, once at this corner. A loop whose response gives no
+    # fitted pair leaves the comparison without a figure, which fails its row,
+    # while the model's own figures above still stand.
+    loop, loop_folder = runner.run("loop", body("benches/loop.sp"))
+    try:
+        measured = measure_file(loop_folder / "ac_cal.dat")
+    except MeasError as error:
+        print(f"model: loop: {error}; no comparison at this corner", file=sys.stderr)
+        return
+    loop_f0 = measured["f0_mhz"]
+    loop_code = need(loop, "code", "loop deck")
+
     print("from the transistors (loop deck, extracted core):")
     print(f"loop_code = {loop_code:.0f}")
     print(f"loop_f0_mhz = {loop_f0:.6g}")
