@@ -104,6 +104,26 @@ The five corners of the specification are tt (1.8 V, 27 °C), ss_cold (1.7 V,
 85 °C). Rows with mismatch take six fixed-seed samples at each corner, and the
 comparator's offset takes thirty.
 
+The input iin is the follower node of OTA_in, with 0.35 pF on chip. Its
+impedance, which the source works into, is given in the following table
+(zin bench at tt with code 26 held through cal_bypass, extracted core, the
+testbench's own 1 MΩ and 0.2 pF taken off; ``signoff sim signoff/llanotune.toml
+zin --corner tt --samples 0 -j 1`` on 26 December on the revision of the CI run
+named in section 4). A source of 1 MΩ in parallel with 0.2 pF, as the benches
+assume, takes under 1% of the input current up to 100 kHz and 1.4% at 1 MHz.
+A source of 100 kΩ in parallel with 1 pF takes about 9% at 1 MHz, and the
+outputs fall by as much.
+
+===============  ===========  ===========
+Frequency        |zin| (kΩ)   Phase (deg)
+===============  ===========  ===========
+10 kHz to 1 MHz  8.61 to 8.60 0 to −0.9
+3 MHz            8.55         −2.5
+10 MHz           8.38         −5.0
+30 MHz           8.76         −19.7
+100 MHz          5.65         −76.1
+===============  ===========  ===========
+
 4 Results
 =========
 
@@ -238,10 +258,15 @@ attempts are in the notes on attempts 1 to 5 and on the dynamic range.
 8 Linearity
 ===========
 
-The following table gives the low-pass THD (harmonics 2 to 10) of a 1 MHz
-tone against its peak amplitude, after calibration with the code held. It is
-recorded by ``make linearity`` outside CI (doc/linearity.csv, commit 787d0a6
-with the THD bench's amplitude parameter, extracted core, no mismatch).
+The THD row of the specification (1 MHz, 5 µA peak) reads 0.24% at tt, 0.22%
+at ss_cold, 0.13% at ss_hot, 0.65% at ff_cold and 0.27% at ff_hot in the CI
+run named in section 4, with lp and hp from balanced twins of OTA3.
+
+The following table is the record of THD (harmonics 2 to 10) against the
+tone's peak amplitude of the previous revision, whose lp and hp came from
+class-A taps of OTA3. It was recorded by ``make linearity`` outside CI
+(doc/linearity.csv, commit 787d0a6 with the THD bench's amplitude parameter,
+extracted core, no mismatch) and has not been run again on this revision.
 
 =========  ============  =================  ===============
 Peak (µA)  tt (code 26)  ff_cold (code 18)  At the 1% limit
@@ -258,8 +283,9 @@ Peak (µA)  tt (code 26)  ff_cold (code 18)  At the 1% limit
    Low-pass THD against peak input at tt and ff_cold (tools/linearity.py, the
    runs named in plots/linearity.txt).
 
-At ff_cold the code reached is 18, where OTA3's class-A taps carry the least
-current and their second harmonic rises.
+In that revision the code reached at ff_cold was 18, where the class-A taps
+carried the least current and their second harmonic rose; the balanced twins
+cancel it.
 
 9 Model
 =======
@@ -295,7 +321,11 @@ second-order term::
     1/Q = [k − ω0·(τ1 + τ3 − τz1 − τz2)] / √(1 + k·ω0·(τz1 − τ2))
 
 where τz = R_lead·C. The replica's two ramps are integrated through the copy
-tables with their capacitances, and the comparator judges their sum. Each of
+tables with their capacitances, and the comparator judges their sum. The
+copies reach their new capacitor at the swap still carrying the old sign, so
+the second half of each ramp is shortened by twice the replica OTA's delay,
+taken as OTA1's effective delay at the trial code (the replica bench measures
+this lag as swap_lag_pct, 1.45% of the ramp at tt). Each of
 1000 draws (seed 20261225) gives the replica copies, OTA1 and OTA3 a gm error
 and the comparator an offset, runs the six-trial search, and takes f0 at the
 code reached plus the half-LSB leg. The model also prints the exact root of
