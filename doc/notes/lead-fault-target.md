@@ -1,0 +1,5 @@
+# The lead-sink fault left without a catch
+
+The CI run of commit ed3593a failed on its planted fault lead_sink_minimum, which was aimed at model_agreement. With the lead-gate sink at 0.42 um the model left the loop by 2.27% at ss_hot, which fails the row there, but at tt the loop's own fit found no settled pair (f0 still moving after eight passes), the model bench stopped, and the row had no value at tt. signoff counts a row with a missing value as an error, not as a fail, so the fault was not caught. With the class-A taps of the earlier revision the loop at tt still fitted under the fault.
+
+The model bench now prints its own figures before it runs the loop, and a loop without a fitted pair leaves only the comparison without a figure, which fails model_agreement at that corner. The fault is aimed at model_f0, which the model gives at every corner: under the fault it reads 9.41 MHz at tt, 9.14 MHz at ss_cold and 8.84 MHz at ss_hot against 9.6 MHz, and 9.63 to 10.22 MHz without it (`signoff run` of a configuration holding this fault alone, 26 December, and the CI run of commit ed3593a). The model bench still holds a loop run, so the fault is not yet aimed at a short bench.
