@@ -130,9 +130,8 @@ Frequency        |zin| (kΩ)   Phase (deg)
 The table below gives every row at every corner, with its limit, its smallest
 margin over the corners and samples (negative where missed), and the source of
 its figures. It is typed out by tools/datasheet_tables.py from the CI run of
-commit bca80bd (``bash .ci/run`` on a clean clone with an empty HOME, 25
-December 2026, exit 0, SIGNOFF OPEN for both configurations, 46 minutes of
-wall time and 266 minutes of CPU time on 8 cores). The comparator's offset is
+commit 0e3000e (``bash .ci/run`` on a clean clone with an empty HOME, 26
+December 2026, exit 0, SIGNOFF OPEN for both configurations with every planted fault caught, 36.0 minutes of wall time and 205 minutes of CPU time on 8 cores). The comparator's offset is
 the sigma of 30 samples at tt. Extracted means the drawn core extracted with capacitance only,
 its parallel fingers merged with their count kept, with the DAC, comparator,
 logic interface and kit cells as schematics. Schematic means a block bench on
@@ -155,17 +154,21 @@ loop bench measures 3.29 µs from release to cal_done at every corner.
 
 The following table gives the codes that the calibration reaches and the
 fitted pole frequency and Q after it, with the pole frequency at code 32 before
-it, from the loop bench of the CI run of commit bca80bd (extracted core, no
+it, from the loop bench of the CI run of commit 0e3000e (extracted core, no
 mismatch).
 
 .. include:: results_calibration.rst
 
 Before calibration the code is 32. Across the corners the pole frequency at
-code 32 spreads over 8.77 to 14.38 MHz (a ratio of 1.64), and after
-calibration over 9.62 to 10.31 MHz (7.1%). With mismatch, six samples at each
-corner gave 9.46 to 10.16 MHz on the 19 samples that the fit could read, and
-no value on 11, most of them at the fast corners, where a copy's own root comes
-within three times the pair (results table, row f0_calibrated). The span of the DAC (gm at codes 0 and 63 against code 32) is
+code 32 spreads over 8.65 to 14.23 MHz (a ratio of 1.65), and after
+calibration over 9.63 to 10.21 MHz (6.0%). With mismatch, six samples at each
+corner gave 9.44 to 10.47 MHz on the 28 samples that the bench could read,
+8 of them below 9.6 MHz (at the ss corners) and one above 10.4 MHz (ff_cold)
+(results table, row f0_calibrated). The other two, sample 6 at ff_cold and at
+ff_hot, have a calibrated fit (10.34 and 9.99 MHz, read from their AC files),
+but their fit at code 32 before calibration finds a root within three times
+the pair near 14.4 MHz, and the loop bench's post then prints no figure at
+all. The span of the DAC (gm at codes 0 and 63 against code 32) is
 in the results table. A code step is 2 to 3% of f0 at the fast corners, where
 the code reached is lowest, so half a step is the largest systematic term of
 the f0 budget.
@@ -337,17 +340,17 @@ The following table gives the model against the transistors at each corner
 .. include:: results_model.rst
 
 The model agrees with the loop within 2% at every corner, with the least
-margin at ss_cold (1.89%). It reads low at tt and the ss corners and high at
-the ff corners. Its own calibrated f0 is below 9.6 MHz at both ss corners,
-where the loop sits at 9.71 and 9.62 MHz, so the model's f0 row is missed
-there. The exact root of the delayed denominator lies 1.2 to 2.5% below the
-first-order f0, so part of the agreement rests on the first-order formulas.
-Over 1000 draws the model's three-sigma f0 spread is 0.6 to 1.9%, against the
-4% window. Its calibration error is mostly systematic: the share of draws
-within ±4% is 100% at tt and ff_hot, 98.9% at ff_cold, and 18.5% and 2.7% at
-ss_cold and ss_hot, where the nominal sits near the lower edge. The
-attempts that brought the model within 2% are in the note on the model's
-agreement.
+margin at tt (+1.17%), where it reaches code 27 against the loop's 26. At the
+ss corners it reaches code 40 against 39 and its f0 at that code meets the
+loop's within 0.13%; near the trial at code 40 its decision lies within 1 to
+3 mV of the threshold there, so that agreement rests on the code step. Its
+own calibrated f0 is 9.63 to 10.22 MHz, inside the model's f0 row at every
+corner. The exact root of the delayed denominator lies 0.7 to 1.5% below the
+first-order f0. Over 1000 draws the model's three-sigma f0 spread is 0.56 to
+4.0%, and the share of draws within ±4% is 100% at tt and ff_hot, 66% at
+ss_cold, 83% at ss_hot and 69% at ff_cold. The attempts that brought the
+model within 2% are in the notes on the model's agreement and on its swap
+lag.
 
 10 Logic and flow
 =================
@@ -362,8 +365,8 @@ resistor of the standard cells' CDL. The flow's violation count and its worst
 setup slack (slow corner) and hold slack (fast corner) are the rows
 flow_violations, flow_setup_slack and flow_hold_slack of the results table.
 The routed block holds 169 standard cells, 25 of them flip-flops (final
-metrics of the flow in the CI run of commit bca80bd). Hold at the fast corner is the
-thin side, 0.125 ns in the CI run of commit bca80bd against the 0.1 ns margin
+metrics of the flow in the CI run of commit bca80bd, with the same logic). Hold at the fast corner is the
+thin side, 0.125 ns in the CI run of commit 0e3000e against the 0.1 ns margin
 to which the flow repairs it.
 
 11 Layout
@@ -374,13 +377,15 @@ layout/core.py in gdstk from its netlist. Input pairs are common-centroid,
 mirror diodes and their legs are interdigitated with dummies, and C1, C2, Cr
 and Cr2 are columns of one array of equal MIM units, with the replica's columns
 beside the core's. The drawn core passes DRC with zero errors and matches its
-schematic in LVS, and its area is 77,179 µm² (signoff/core.toml in the CI run
-of commit bca80bd).
+schematic in LVS, and its area is 89,406 µm² (signoff/core.toml in the CI run
+of commit 0e3000e), against 77,179 µm² with the class-A taps.
 
 .. figure:: layout-core.png
    :width: 80%
 
-   The drawn core (make picture).
+   The drawn core of this revision, with the lp and hp twins in the lower
+   tier (layout/picture.py run on build/layout/core.gds with $PYTHON_EXE,
+   since ``make picture`` calls an undefined variable).
 
 12 Rows still open
 ==================
