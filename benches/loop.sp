@@ -8,8 +8,6 @@
 .option reltol=3e-4
 .param load_noisy=1
 .include benches/include/testbench.inc
-* search logic, built by make cosim; signoff puts the project root in $ROOT
-.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 
 .control
 * 4.05 us after release, past the specification's calibration time

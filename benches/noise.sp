@@ -8,8 +8,6 @@
 .option reltol=3e-4
 .param load_noisy=0
 .include benches/include/testbench.inc
-* search logic, built by make cosim; signoff puts the project root in $ROOT
-.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 * the lp current is read through a 1 V/A sense, and its termination is
 * noiseless, so the reading is the short-circuit current noise of the filter
 hsense_lp lp_noise 0 vsense_lp 1

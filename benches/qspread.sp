@@ -5,9 +5,6 @@
 .option num_threads=1
 .param load_noisy=1
 .include benches/include/testbench.inc
-* the top level holds the d_cosim instance, so its model is needed even
-* though no transient runs; signoff puts the project root in $ROOT
-.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 
 .control
 save i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

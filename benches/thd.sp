@@ -8,8 +8,6 @@
 .option reltol=3e-4
 .param load_noisy=1 tone_start=1 tone_peak=5u
 .include benches/include/testbench.inc
-* search logic, built by make cosim; signoff puts the project root in $ROOT
-.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 * zero dc value; silent during the calibration
 iin_tone vcm iin dc 0 sin(0 {tone_peak} 1meg {tone_start} 0 0)
 

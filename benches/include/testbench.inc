@@ -114,6 +114,10 @@ xdut vdd 0 iin lp bp hp bs ap vcm vrst vthr vcalp vcaln ibias clk rst_n q_sel1
 + q_sel0 cal_bypass code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
 + cal_done code5 code4 code3 code2 code1 code0 llanotune
 
+* search logic, built by make cosim; signoff puts the project root in $ROOT.
+* An .op or .ac alone still needs it, because the top level holds the instance.
+.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
+
 * logic bridges, threshold at mid-supply; XSPICE delays default to 1 ns, so
 * every one is set
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

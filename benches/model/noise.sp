@@ -5,7 +5,6 @@
 .option num_threads=1
 .param load_noisy=0
 .include benches/include/testbench.inc
-.model cal_ctrl_model d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
 * short-circuit lp current through a 1 V/A sense, noiseless termination
 hsense_lp lp_noise 0 vsense_lp 1
 
