@@ -10,7 +10,7 @@
 * ============================================================================
 vdd vdd 0 {vdd}
 vcm_src cm_src 0 {vcm}
-rcm cm_src vcm 100
+rcm cm_src vcm {rs_vcm}
 ccm vcm 0 10p
 vrst_src rst_src 0 {vrst}
 rrst rst_src vrst 100
@@ -53,19 +53,19 @@ rin iin vcm 1meg
 cin iin 0 0.2p
 vsense_lp lp lp_t 0
 rload_lp lp_t vcm 10k
-cload_lp lp_t 0 0.2p
+cload_lp lp_t vcm 0.2p
 vsense_bp bp bp_t 0
 rload_bp bp_t vcm 10k
-cload_bp bp_t 0 0.2p
+cload_bp bp_t vcm 0.2p
 vsense_hp hp hp_t 0
 rload_hp hp_t vcm 10k
-cload_hp hp_t 0 0.2p
+cload_hp hp_t vcm 0.2p
 vsense_bs bs bs_t 0
 rload_bs bs_t vcm 10k
-cload_bs bs_t 0 0.2p
+cload_bs bs_t vcm 0.2p
 vsense_ap ap ap_t 0
 rload_ap ap_t vcm 10k
-cload_ap ap_t 0 0.2p
+cload_ap ap_t vcm 0.2p
 
 * ============================================================================
 * Band-pass peak and half-power points

@@ -13,6 +13,9 @@
 .param vthr    = 1.2
 .param dv_cal  = 31.9m
 
+* source impedance of vcm, which also takes the current of every load
+.param rs_vcm  = 100
+
 * Mid-ramp level of the replica, (vrst + vthr)/2, where its copies are
 * characterised. It is typed rather than computed, because the model's lead
 * deck holds devices with every terminal at this level, and their capacitance

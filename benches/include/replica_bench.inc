@@ -8,7 +8,7 @@
 * ============================================================================
 vdd vdd 0 {vdd}
 vcm cmsrc 0 {vcm}
-rcm cmsrc cm 100
+rcm cmsrc cm {rs_vcm}
 ccm cm 0 10p
 vrst rstsrc 0 {vrst}
 rrst rstsrc vrst 100
@@ -71,19 +71,19 @@ rin iin cm 1meg
 cin iin 0 0.2p
 vsense_lp lp lp_t 0
 rload_lp lp_t cm 10k
-cload_lp lp_t 0 0.2p
+cload_lp lp_t cm 0.2p
 vsense_bp bp bp_t 0
 rload_bp bp_t cm 10k
-cload_bp bp_t 0 0.2p
+cload_bp bp_t cm 0.2p
 vsense_hp hp hp_t 0
 rload_hp hp_t cm 10k
-cload_hp hp_t 0 0.2p
+cload_hp hp_t cm 0.2p
 vsense_bs bs bs_t 0
 rload_bs bs_t cm 10k
-cload_bs bs_t 0 0.2p
+cload_bs bs_t cm 0.2p
 vsense_ap ap ap_t 0
 rload_ap ap_t cm 10k
-cload_ap ap_t 0 0.2p
+cload_ap ap_t cm 0.2p
 
 * ============================================================================
 * Core

@@ -20,10 +20,10 @@ vdd vdd 0 dc {vdd}
 vlogic vlogic 0 dc {vdd}
 
 * ============================================================================
-* References, 100 ohm and 10 pF each
+* References, 100 ohm and 10 pF each, vcm through rs_vcm
 * ============================================================================
 vcm_src cm_src 0 {vcm}
-rcm cm_src vcm 100
+rcm cm_src vcm {rs_vcm}
 ccm vcm 0 10p
 vrst_src rst_src 0 {vrst}
 rrst rst_src vrst 100
@@ -78,25 +78,25 @@ xci0 ci0_n 0 0 vlogic vlogic code_in0 sky130_fd_sc_hd__inv_2
 * Signal source and loads
 * ============================================================================
 * input current source with 1 Mohm and 0.2 pF; each output terminated in
-* 10 kohm and 0.2 pF to vcm through a zero-volt sense source
+* 10 kohm and 0.2 pF, both to vcm, through a zero-volt sense source
 iin_src vcm iin dc 0 ac 1
 rin iin vcm 1meg
 cin iin 0 0.2p
 vsense_lp lp lp_t 0
 rload_lp lp_t vcm 10k noisy={load_noisy}
-cload_lp lp_t 0 0.2p
+cload_lp lp_t vcm 0.2p
 vsense_bp bp bp_t 0
 rload_bp bp_t vcm 10k
-cload_bp bp_t 0 0.2p
+cload_bp bp_t vcm 0.2p
 vsense_hp hp hp_t 0
 rload_hp hp_t vcm 10k
-cload_hp hp_t 0 0.2p
+cload_hp hp_t vcm 0.2p
 vsense_bs bs bs_t 0
 rload_bs bs_t vcm 10k
-cload_bs bs_t 0 0.2p
+cload_bs bs_t vcm 0.2p
 vsense_ap ap ap_t 0
 rload_ap ap_t vcm 10k
-cload_ap ap_t 0 0.2p
+cload_ap ap_t vcm 0.2p
 * code and cal_done pins each drive one kit inverter
 xlc5 code5 0 0 vlogic vlogic code5_b sky130_fd_sc_hd__inv_1
 xlc4 code4 0 0 vlogic vlogic code4_b sky130_fd_sc_hd__inv_1
