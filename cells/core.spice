@@ -14,22 +14,76 @@
 * ============================================================================
 * Biquad OTAs
 * ============================================================================
-* follower: Gm (vcm - iin) fed back to iin, so the negative legs copy Iin;
+* follower: Gm (vcmi - iin) fed back to iin, so the negative legs copy Iin;
 * its diode units are held at k = 1
-xota_in vdd vss vcm iin vtail vcp vcn pa_in pb_in na_in nb_in vdd vss vss vdd vss vdd ota_core_fast
-xota2 vdd vss v1 vcm vtail vcp vcn pa_2 pb_2 na_2 nb_2 sb sbb sc scb sd sdb ota_core_fast
+xota_in vdd vss vcmi iin vtail vcp vcn pa_in pb_in na_in nb_in vdd vss vss vdd vss vdd ota_core_fast
+xota2 vdd vss v1 vcmi vtail vcp vcn pa_2 pb_2 na_2 nb_2 sb sbb sc scb sd sdb ota_core_fast
 * OTA1 and OTA3 drive the integrating nodes from their folded outputs, and
 * OTA3 has its inputs swapped for -gm v2
-xota1 vdd vss v1 vcm vtail vfold vcp vcn v2 na_1 ota_core
-xota3 vdd vss vcm v2 vtail vfold vcp vcn v1 na_3 ota_core
+xota1 vdd vss v1 vcmi vtail vfold vcp vcn v2 na_1 ota_core
+xota3 vdd vss vcmi v2 vtail vfold vcp vcn v1 na_3 ota_core
 * lp and the lp part of hp are twins of OTA3 on v2, so both sides of a pair
 * reach each pin and OTA3's distortion is undone at lp
-xota_lp vdd vss v2 vcm vtail vfold vcp vcn lp na_lp ota_core
-xota_hp vdd vss vcm v2 vtail vfold vcp vcn hp na_hp ota_core
+xota_lp vdd vss v2 vcmi vtail vfold vcp vcn lp na_lp ota_core
+xota_hp vdd vss vcmi v2 vtail vfold vcp vcn hp na_hp ota_core
 
 * 0.35 pF on the follower node keeps its loop above 60 degrees of phase margin
 * with any source; it puts the common input pole near 30 MHz
 xcin iin vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+
+* ============================================================================
+* OTA reference
+* ============================================================================
+* vcm through a triode PMOS onto 48 MIM units; only gates load vcmi
+xrref vcmi vss vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref_0 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_3 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_4 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_5 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_6 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_7 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_8 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_9 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_10 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_11 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_12 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_13 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_14 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_15 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_16 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_17 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_18 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_19 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_20 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_21 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_22 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_23 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_24 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_25 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_26 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_27 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_28 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_29 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_30 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_31 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_32 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_33 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_34 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_35 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_36 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_37 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_38 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_39 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_40 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_41 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_42 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_43 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_44 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_45 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_46 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcref_47 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 
 * ============================================================================
 * Integrating capacitors
@@ -45,7 +99,7 @@ xzc_1 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xzc_2 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xzc_3 vzg vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xrz1 c1top vzg v1 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xrz2 c2top vzg v2 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 nf=10 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xrz2 c2top vzg v2 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xc1_0 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xc1_2 c1top vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2

@@ -221,7 +221,8 @@ def test_conditions_read():
     values = conditions()
     assert values["vcm"] == pytest.approx(1.0)
     assert values["vthr"] - values["vrst"] == pytest.approx(0.6)
-    assert values["dv_cal"] == pytest.approx(31.9e-3)
+    assert values["dv_cal"] == pytest.approx(31.6e-3)
+    assert values["rs_vcm"] == pytest.approx(100.0)
     assert values["vmid"] == pytest.approx((values["vrst"] + values["vthr"]) / 2, abs=1e-12)
     assert [values[f"b{bit}"] for bit in range(5, -1, -1)] == [1, 0, 0, 0, 0, 0]
 

@@ -35,8 +35,19 @@ CAP_UNITS = {"c1": ("c1top", 21), "c2": ("c2top", 21), "cr": ("cr", 21), "cr2": 
 
 # Phase leads in series with C1 and C2: PMOS in triode, gated from a diode
 # at vcm that carries a quarter of a side current, so each lead follows 1/gm
-# of the mirrors over code and corner. Name, node, capacitor node, W, L.
-LEADS = {"rz1": ("v1", "c1top", 26.0, 0.35), "rz2": ("v2", "c2top", 34.0, 0.35)}
+# of the mirrors over code and corner. The diode stays on vcm, since its
+# current would drop across the reference PMOS; vcmi equals vcm at dc.
+# Name, node, capacitor node, W, L.
+LEADS = {"rz1": ("v1", "c1top", 26.0, 0.35), "rz2": ("v2", "c2top", 18.0, 0.35)}
+
+# The OTAs take vcmi as their reference, because the loads return their
+# current into the vcm pin and its source impedance would sit inside the
+# loop. vcmi reaches vcm through a long lvt PMOS in triode (0.46 to 1.07
+# Mohm over the corners) and carries gate current alone. The MIM units hold
+# it against the pairs' gate capacitance, which couples the integrating
+# nodes in. Unit count, and W and L of the PMOS.
+REFERENCE_UNITS = 48
+REFERENCE_PMOS = (0.42, 6.0)
 
 OTA_FAST_HELD = "vdd vss vss vdd vss vdd"
 OTA_FAST_SELECT = "sb sbb sc scb sd sdb"
@@ -55,18 +66,18 @@ def ota_lines():
     fast = "vtail vcp vcn"
     matched = "vtail vfold vcp vcn"
     return [
-        "* follower: Gm (vcm - iin) fed back to iin, so the negative legs copy Iin;\n"
+        "* follower: Gm (vcmi - iin) fed back to iin, so the negative legs copy Iin;\n"
         "* its diode units are held at k = 1\n",
-        f"xota_in vdd vss vcm iin {fast} pa_in pb_in na_in nb_in {OTA_FAST_HELD} ota_core_fast\n",
-        f"xota2 vdd vss v1 vcm {fast} pa_2 pb_2 na_2 nb_2 {OTA_FAST_SELECT} ota_core_fast\n",
+        f"xota_in vdd vss vcmi iin {fast} pa_in pb_in na_in nb_in {OTA_FAST_HELD} ota_core_fast\n",
+        f"xota2 vdd vss v1 vcmi {fast} pa_2 pb_2 na_2 nb_2 {OTA_FAST_SELECT} ota_core_fast\n",
         "* OTA1 and OTA3 drive the integrating nodes from their folded outputs, and\n"
         "* OTA3 has its inputs swapped for -gm v2\n",
-        f"xota1 vdd vss v1 vcm {matched} v2 na_1 ota_core\n",
-        f"xota3 vdd vss vcm v2 {matched} v1 na_3 ota_core\n",
+        f"xota1 vdd vss v1 vcmi {matched} v2 na_1 ota_core\n",
+        f"xota3 vdd vss vcmi v2 {matched} v1 na_3 ota_core\n",
         "* lp and the lp part of hp are twins of OTA3 on v2, so both sides of a pair\n"
         "* reach each pin and OTA3's distortion is undone at lp\n",
-        f"xota_lp vdd vss v2 vcm {matched} lp na_lp ota_core\n",
-        f"xota_hp vdd vss vcm v2 {matched} hp na_hp ota_core\n",
+        f"xota_lp vdd vss v2 vcmi {matched} lp na_lp ota_core\n",
+        f"xota_hp vdd vss vcmi v2 {matched} hp na_hp ota_core\n",
         "\n* 0.35 pF on the follower node keeps its loop above 60 degrees of phase margin\n"
         "* with any source; it puts the common input pole near 30 MHz\n",
         "xcin iin vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1\n",
@@ -172,6 +183,12 @@ def main():
     ]
     lines.append(rule("Biquad OTAs"))
     lines += ota_lines()
+    lines.append(rule("OTA reference"))
+    lines.append("* vcm through a triode PMOS onto "
+                 f"{REFERENCE_UNITS} MIM units; only gates load vcmi\n")
+    lines.append(mos("xrref", "vcmi", "vss", "vcm", "vdd", "pfet_01v8_lvt", *REFERENCE_PMOS))
+    lines += [f"xcref_{unit} vcmi vss sky130_fd_pr__cap_mim_m3_1 w={CAP_UNIT_UM:g} l={CAP_UNIT_UM:g}\n"
+              for unit in range(REFERENCE_UNITS)]
     lines.append(rule("Integrating capacitors"))
     lines.append(f"* {CAP_UNITS['c1'][1]} units of {CAP_UNIT_UM:g} um square each, 1.69 pF, "
                  "so that gm/C sits at 10 MHz\n* near code 32\n")

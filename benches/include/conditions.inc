@@ -11,7 +11,7 @@
 .param vcm     = 1.0
 .param vrst    = 0.6
 .param vthr    = 1.2
-.param dv_cal  = 31.9m
+.param dv_cal  = 31.6m
 
 * source impedance of vcm, which also takes the current of every load
 .param rs_vcm  = 100
