@@ -6,7 +6,7 @@ Cell core (the biquad and the replica integrator) is drawn by `python3 layout/co
 
 ### 1.1 Bays
 
-The devices are grouped in bays. Every instance of ten MOS devices or more is a bay, and the output legs join the OTA whose mirror lines drive their gates. The phase-lead devices Rz1 and Rz2 with their gate diode form the bridge bay, since they sit on the integrating nodes. The MIM array, with the replica's switches that reach Cr and Cr2 (steering, reset and sample gates), forms the passive bay, and the remaining replica switches form one small bay. A capacitor on a net of one OTA alone, such as the 0.35 pF on iin, is drawn in that OTA's bay. The four matched OTAs (OTA1, OTA3 and the two replica OTAs) share one drawing of ota_core, whose signal ports gather at its left edge.
+The devices are grouped in bays. Every instance of ten MOS devices or more is a bay, and the output legs join the OTA whose mirror lines drive their gates. The phase-lead devices Rz1 and Rz2 with their gate diode form the bridge bay, since they sit on the integrating nodes. The MIM array, with the replica's switches that reach Cr and Cr2 (steering, reset and sample gates) and the 48 units on the OTAs' reference vcmi, forms the passive bay, and the remaining replica switches form one small bay with the triode PMOS that feeds vcmi from vcm. A capacitor on a net of one OTA alone, such as the 0.35 pF on iin, is drawn in that OTA's bay. The four matched OTAs (OTA1, OTA3 and the two replica OTAs) share one drawing of ota_core, whose signal ports gather at its left edge.
 
 The bays stand in two tiers on either side of one global met2 channel, where every port is labelled. The floorplan is a table in layout/core.py, given below, and a bay that the table does not name joins the shorter tier.
 
