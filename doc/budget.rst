@@ -192,3 +192,28 @@ Six nfet_01v8 mirror devices of W = 2 and L = 0.5 um in the fast cells carry
 6.3 to 6.7% each at tt, 39% together, of which 28 points are flicker, nearly
 all of the flicker share. D6 and the fast cell of D2 are meant to remove them. The lp cell's share against OTA3's (25.6 against
 7.7%) follows the weights of section 2 (2.87 against 1).
+
+7 OTA reference
+===============
+
+The OTAs take vcmi, which reaches vcm through a pfet_01v8_lvt of W = 0.42 um
+and L = 6 um in triode onto 48 MIM units (3.8 pF). The following table gives
+the hand numbers set before the reference was simulated, with the measured
+figure beside each. The coupling rows are f0 at a held code against the same
+circuit with vcmi tied to vcm inside the core (AC with the code held through
+cal_bypass, extracted core, 26 December).
+
+=====================================  ==================================  =================  ======================
+Quantity                               Hand reasoning                      Hand number        Measured
+=====================================  ==================================  =================  ======================
+PMOS resistance                        L/(W·µCox·Vov), Vov near 0.5 V      about 0.8 Mohm     0.46 to 1.07 Mohm
+Corner of vcm into vcmi                1/(2π·R·3.8 pF)                     about 50 kHz       39 to 91 kHz, by R
+f0 moved by 100 Ω on vcm               2π·fcorner·C1·3·100 Ω               under 0.05%        0.07 to 0.08%, loop
+f0 lowered by the pairs' gates         six gates of 25 fF at half swing    about 1%           0.75 to 1.1%, AC
+Noise of the PMOS at the input         2π·fcorner·C1·√(4kTR), to 20 MHz    about 0.9 nA       \-
+=====================================  ==================================  =================  ======================
+
+The resistance was read from an operating point of the device alone at each
+corner, with 1 mV across it at 1.0 V. The 100 Ω row leaves over a part that
+the array does not filter, the lead-gate diode on vcm, whose gate line reaches
+the leads' channels.

@@ -23,7 +23,10 @@ output. The follower OTA_in and
 the damping OTA2 are a small fast cell whose output legs copy the currents to
 the pins. Q is set by q_sel through the diode units of OTA2. A phase lead in
 series with each capacitor (a PMOS device in triode, gated from a diode at vcm
-that follows the calibrated current) takes up the OTAs' delays.
+that follows the calibrated current) takes up the OTAs' delays. Every OTA takes
+vcmi as its reference, which reaches vcm through a PMOS in triode onto 3.8 pF
+and carries gate current alone, so the load current that returns into the vcm
+pin stays outside the filter's loop.
 
 The calibration integrates a differential reference onto two replica
 capacitors for 16 clocks, with the input and the copies swapped at the half,
@@ -43,6 +46,8 @@ The block diagram below shows the signal path and the calibration loop.
             │                        └──── OTA2 ◄── v1   (damping k·gm = gm/Q, bp copy)
             └─► copies summed at pins: lp bp hp bs ap
 
+   vcm ─► triode PMOS ─► vcmi (48 MIM units, 3.8 pF) ─► reference input of every OTA
+
    ibias (PTAT) ─► bias_dac (6 bit + half-LSB leg) ─► tails and fold sources of every OTA
 
    vcalp/vcaln ─► swap ─► OTA_rp ─► copy+ ─┐ swap ┌─► Cr  (from vrst, rises 0.6 V) ─┐ sample
@@ -58,22 +63,22 @@ Q = 1/k.
 
 The top level (cells/llanotune.spice) has the ports in the following table.
 
-==========================  =========  ===================  ==================================================
+==========================  =========  ===================  ======================================================================
 Port                        Direction  Level                Function
-==========================  =========  ===================  ==================================================
+==========================  =========  ===================  ======================================================================
 vdd, vss                    supply     1.7 to 1.9 V         single supply for analog and logic
 iin                         input      current at vcm       signal input, follower node (0.35 pF on chip)
 lp, bp, hp, bs, ap          output     current into vcm     filter outputs, each loaded by the next stage
-vcm                         input      1.0 V                signal common mode, OTA reference, lead bias
+vcm                         input      1.0 V                common mode, return of the loads, lead bias, OTA reference through vcmi
 vrst, vthr                  input      0.6 V, 1.2 V         replica start levels, 0.6 V apart
-vcalp, vcaln                input      vcm ± 15.95 mV       calibration input, dV = 31.9 mV
+vcalp, vcaln                input      vcm ± 15.8 mV        calibration input, dV = 31.6 mV
 ibias                       input      10 µA at 27 °C       master bias, proportional to absolute temperature
 clk                         input      50 MHz               calibration clock
 rst_n                       input      logic                active low; the search starts at its release
 q_sel1, q_sel0              input      logic                Q of 0.5, 0.71, 1 or 2 (00, 01, 10, 11)
 cal_bypass, code_in5..0     input      logic                hold code_in in place of the search result
 cal_done, code5..0          output     logic                calibration finished, code in use
-==========================  =========  ===================  ==================================================
+==========================  =========  ===================  ======================================================================
 
 3 Operating conditions
 ======================

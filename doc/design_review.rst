@@ -461,3 +461,9 @@ signoff/pending that holds it.
        share, which the calibration input takes up; its spread over the
        corners stays inside the 0.4% of the replica budget.
      - ``replica`` bench, swap_lag_pct.
+   * - R55
+     - OTAs referenced vcm, into which the loads return their current, so
+       its source impedance sat inside the loop (f0 +3.5% at 100 Ω).
+     - serious
+     - OTAs take vcmi, fed from vcm through a triode PMOS onto 3.8 pF.
+     - Rows f0_vcm_stiff, q_vcm_stiff, f0_loads_to_vcm, q_loads_to_vcm.

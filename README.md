@@ -2,7 +2,7 @@
 
 Llanotune is a self-calibrating current-mode universal biquad for the analog baseband of a low-IF receiver, on SKY130 (sky130_fd_pr devices). One input current gives low-pass, band-pass, high-pass, notch and all-pass output currents. The pole frequency is 10 MHz and is set at every reset release by an on-chip calibration: two replica OTAs, twins of the two integrating OTAs, measure gm/C against the clock and two reference levels, a StrongARM comparator judges them, and a successive-approximation search sets a 6-bit code that scales the bias of every OTA together.
 
-OTA1, OTA3, the lp and hp outputs and the replica OTAs are one matched cell: a degenerated lvt NMOS pair folded into two PMOS sources, with side b reaching the output through its fold cascode and side a through one nfet_01v8 mirror, so no PMOS ratio sits in the gain. lp and hp are twins of OTA3 on v2 (hp with its inputs swapped), so both sides of a pair reach every output. OTA_in and OTA2 are a small fast cell with push-pull legs; OTA2's Q-select diode units steer their current to vss when not selected. The phase leads in series with C1 and C2 are PMOS devices in triode, gated from a diode at vcm that follows the calibrated current.
+OTA1, OTA3, the lp and hp outputs and the replica OTAs are one matched cell: a degenerated lvt NMOS pair folded into two PMOS sources, with side b reaching the output through its fold cascode and side a through one nfet_01v8 mirror, so no PMOS ratio sits in the gain. lp and hp are twins of OTA3 on v2 (hp with its inputs swapped), so both sides of a pair reach every output. OTA_in and OTA2 are a small fast cell with push-pull legs; OTA2's Q-select diode units steer their current to vss when not selected. The phase leads in series with C1 and C2 are PMOS devices in triode, gated from a diode at vcm that follows the calibrated current. Every OTA takes vcmi as its reference, which reaches vcm through a triode PMOS of about 1 Mohm onto 3.8 pF, so the load current that returns into the vcm pin stays outside the filter's loop.
 
 ```
  iin ─► OTA_in ──(+Iin copies)──► v1 ──► OTA1 ──► v2        C1 + lead1 on v1, C2 + lead2 on v2
@@ -10,6 +10,8 @@ OTA1, OTA3, the lp and hp outputs and the replica OTAs are one matched cell: a d
           │                        │ └── OTA3 ◄─────┘  (−gm·v2 into v1; twins give lp, −lp into hp)
           │                        └──── OTA2 ◄── v1   (damping k·gm = gm/Q, bp copy)
           └─► copies summed at pins: lp bp hp bs ap
+
+ vcm ─► triode PMOS ─► vcmi (48 MIM units, 3.8 pF) ─► reference input of every OTA
 
  ibias (PTAT) ─► bias_dac (6 bit + half-LSB leg) ─► tails and fold sources of every OTA
 
@@ -59,9 +61,9 @@ The top level (cells/llanotune.spice) has the following ports. References, the c
 | vdd, vss | supply | 1.7 to 1.9 V | single supply for analog and logic |
 | iin | input | current at vcm | signal input, follower node (0.35 pF on chip) |
 | lp, bp, hp, bs, ap | output | current into vcm | filter outputs, each loaded by the next stage |
-| vcm | input | 1.0 V | signal common mode, OTA reference and source of the phase-lead bias |
+| vcm | input | 1.0 V | signal common mode, return of the loads, source of the phase-lead bias, and the OTAs' reference through vcmi |
 | vrst, vthr | input | 0.6 V, 1.2 V | replica start levels, 0.6 V apart |
-| vcalp, vcaln | input | vcm ± 15.95 mV | calibration input, dV = 31.9 mV |
+| vcalp, vcaln | input | vcm ± 15.8 mV | calibration input, dV = 31.6 mV |
 | ibias | input | 10 uA at 27 °C | master bias current, proportional to absolute temperature (PTAT) |
 | clk | input | 50 MHz | calibration clock |
 | rst_n | input | logic | active low; the search starts at its release |
