@@ -95,14 +95,34 @@ Condition                      Value
 supply                         1.7 to 1.9 V (1.8 V at tt, 1.7 V at ss, 1.9 V at ff)
 temperature                    −40 to 85 °C
 process corners                tt, ss with high resistance and capacitance, ff with low
-vcm, vrst, vthr                1.0, 0.6, 1.2 V, each through 100 Ω with 10 pF
-calibration input              31.9 mV differential about vcm, through 100 Ω with 10 pF
+vcm                            1.0 V from a stiff source up to 300 Ω, with 10 pF
+vrst, vthr                     0.6, 1.2 V, each through 100 Ω with 10 pF
+calibration input              31.6 mV differential about vcm, through 100 Ω with 10 pF
 ibias                          10 µA × T/300.15 K, with 10 MΩ in parallel
 clk                            50 MHz from a smooth source through 50 Ω
 input source                   current source with 1 MΩ and 0.2 pF in parallel
-output loads                   10 kΩ and 0.2 pF to vcm on every output
+output loads                   10 kΩ and 0.2 pF, both to vcm, on every output
 signal                         5 µA peak (3.54 µA rms) input current
 =============================  ======================================================
+
+The loads and the input source return their current into vcm, so the vcm
+pin carries the signal. The OTAs take vcmi instead, which follows vcm
+through a PMOS in triode (0.46 to 1.07 MΩ over the corners, from an
+operating point of the device alone) onto 3.8 pF and sees the signal on vcm
+only below 39 to 91 kHz. The testbench gives vcm 100 Ω with 10 pF, and CI
+runs the loop bench again with 1 mΩ (rows f0_vcm_stiff and q_vcm_stiff). In
+``signoff sim signoff/llanotune.toml loop`` at each corner on the circuit of
+commit d5ccd28 (26 December), which runs both, the two reach the same code at
+every corner, and f0 moves by 0.07 to 0.08% and Q by under 0.1% between
+them. With ``--at rs_vcm=300`` the same bench reached the same codes again,
+with f0 0.14 to 0.17% below its value at 100 Ω and Q within 0.1%. Larger
+source impedances were not run.
+
+vcmi settles with a time constant of R times 3.8 pF, 1.8 to 4.1 µs, so it
+comes within 1 mV of vcm about 30 µs after vcm is applied, and the filter
+settles with it. The calibration does not use vcmi. No bench of this revision
+simulates the start from power-up, since every bench starts from its
+operating point.
 
 The five corners of the specification are tt (1.8 V, 27 °C), ss_cold (1.7 V,
 −40 °C), ss_hot (1.7 V, 85 °C), ff_cold (1.9 V, −40 °C) and ff_hot (1.9 V,

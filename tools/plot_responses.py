@@ -9,6 +9,7 @@ import numpy as np
 from curves import (NETLIST, OUTPUTS, MeasError, command, covers, deck_code, magnitude_db,
                     make_folder, phase_deg, plot_main, read_ac, read_log, relative, revision,
                     run_folder, simulate_all, today, write_caption)
+from model.decks import conditions
 
 Q_SETTINGS  = {0: 0.5, 1: 0.71, 2: 1.0, 3: 2.0}
 CORNER      = "tt"
@@ -29,7 +30,11 @@ def folder(build, q_set):
 
 def collect(build, run_benches):
     if run_benches:
-        jobs = [(command("loop", CORNER, folder(build, q), {"q_set": q}), f"{folder(build, q)}.log")
+        # The loop bench also carries rows with a stiff vcm source. Naming the
+        # bench's own source impedance keeps signoff sim to that one run.
+        source = f"{conditions()['rs_vcm']:g}"
+        jobs = [(command("loop", CORNER, folder(build, q), {"q_set": q, "rs_vcm": source}),
+                 f"{folder(build, q)}.log")
                 for q in Q_SETTINGS]
         runs = simulate_all(jobs)
     else:

@@ -71,7 +71,7 @@ The top level (cells/llanotune.spice) has the following ports. References, the c
 | cal_bypass, code_in5..0 | input | logic | hold code_in in place of the search result |
 | cal_done, code5..0 | output | logic | calibration finished, code in use |
 
-The master bias must be PTAT, because the pairs run in moderate to weak inversion, where gm is close to I/(n·UT). A constant ibias would spread gm over temperature beyond the range of the DAC. vrst and vthr sit 0.4 V below and 0.2 V above vcm rather than symmetric about it, because the folded outputs of the replica have less room at the top at 1.7 V than the NMOS half has at the bottom. dV includes the trim of the replica's fixed error against the core.
+The master bias must be PTAT, because the pairs run in moderate to weak inversion, where gm is close to I/(n·UT). A constant ibias would spread gm over temperature beyond the range of the DAC. vrst and vthr sit 0.4 V below and 0.2 V above vcm rather than symmetric about it, because the folded outputs of the replica have less room at the top at 1.7 V than the NMOS half has at the bottom. dV includes the trim of the replica's fixed error against the core. The loads and the input source return their current into vcm, and the OTAs' reference vcmi follows vcm only below 39 to 91 kHz, so the figures hold for a vcm source from a stiff one up to 300 Ω with 10 pF (datasheet, section 3).
 
 ## 3 Use
 
