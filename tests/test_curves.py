@@ -188,6 +188,14 @@ def test_run_folder_must_be_single(tmp_path):
         curves.run_folder(tmp_path, "loop")
 
 
+def test_command_sets_each_parameter_apart(tmp_path):
+    words = curves.command("loop", "tt", tmp_path / "out", {"q_set": 3, "rs_vcm": "100"})
+    assert words[words.index("--at") + 1] == "q_set=3"
+    assert words.count("--at") == 2
+    assert "rs_vcm=100" in words
+    assert not any("," in word for word in words)
+
+
 def test_missing_simulator(tmp_path):
     words = curves.command("thd", "tt", tmp_path / "out")
     words[0] = str(tmp_path / "signoff")

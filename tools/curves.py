@@ -186,8 +186,9 @@ def read_log(path):
 
 def command(bench, corner, out, at=None):
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"]
-    if at:
-        words += ["--at", ",".join(f"{name}={value}" for name, value in at.items())]
+    # one --at per parameter, because signoff sim reads commas as a sweep
+    for name, value in (at or {}).items():
+        words += ["--at", f"{name}={value}"]
     return words + ["--out", str(out)]
 
 
