@@ -203,17 +203,20 @@ figure beside each. The coupling rows are f0 at a held code against the same
 circuit with vcmi tied to vcm inside the core (AC with the code held through
 cal_bypass, extracted core, 26 December).
 
-=====================================  ==================================  =================  ======================
+=====================================  ==================================  =================  =========================
 Quantity                               Hand reasoning                      Hand number        Measured
-=====================================  ==================================  =================  ======================
+=====================================  ==================================  =================  =========================
 PMOS resistance                        L/(W·µCox·Vov), Vov near 0.5 V      about 0.8 Mohm     0.46 to 1.07 Mohm
 Corner of vcm into vcmi                1/(2π·R·3.8 pF)                     about 50 kHz       39 to 91 kHz, by R
 f0 moved by 100 Ω on vcm               2π·fcorner·C1·3·100 Ω               under 0.05%        0.07 to 0.08%, loop
 f0 lowered by the pairs' gates         six gates of 25 fF at half swing    about 1%           0.75 to 1.1%, AC
-Noise of the PMOS at the input         2π·fcorner·C1·√(4kTR), to 20 MHz    about 0.9 nA       \-
-=====================================  ==================================  =================  ======================
+Noise of the PMOS at the input         2π·fcorner·C1·√(4kTR), to 20 MHz    about 0.9 nA       0.85 nA tt, 0.84 ss_hot
+=====================================  ==================================  =================  =========================
 
 The resistance was read from an operating point of the device alone at each
-corner, with 1 mV across it at 1.0 V. The 100 Ω row leaves over a part that
+corner, with 1 mV across it at 1.0 V. The noise is the PMOS's entry in the
+.noise table of the noise bench at the calibrated code (runs of
+tools/plot_noise.py named in doc/plots/noise.txt), under 0.02% of the input
+noise power. The 100 Ω row leaves over a part that
 the array does not filter, the lead-gate diode on vcm, whose gate line reaches
 the leads' channels.

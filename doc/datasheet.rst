@@ -209,9 +209,9 @@ held.
    :width: 100%
 
    Output currents and all-pass phase at tt for the four Q settings, from the
-   loop bench with ``--at q_set=N`` on the extracted core (runs of
-   tools/plot_responses.py named in plots/responses.txt, code 26 in every
-   run).
+   loop bench with ``--at q_set=N --at rs_vcm=100`` on the extracted core
+   (runs of tools/plot_responses.py named in plots/responses.txt, code 27 in
+   every run).
 
 The following table gives the loop bench's fit at each Q setting in these
 runs.
@@ -219,19 +219,20 @@ runs.
 =========  ============  ============  ===================================================
 Q setting  f0 (MHz)      Q             Fit
 =========  ============  ============  ===================================================
-0.5        \-            \-            a real root at 4.98 MHz lies alone below the pair
-0.71       \-            \-            a root at 21.8 MHz within three times the pair
-1          9.84          0.982         fitted
-2          9.30          2.24          fitted
+0.5        \-            \-            a real root at 5.42 MHz lies alone below the pair
+0.71       11.1          0.648         fitted
+1          9.77          0.983         fitted
+2          9.44          2.09          fitted
 =========  ============  ============  ===================================================
 
-At the settings of 0.5 and 0.71 the responses are not clean second-order
-shapes, and the fit of the loop bench gives no value. OTA2's delay at those
-settings is 3.5 to 7.5 ns at code 16 (the diode units that q_sel switches load
-its lines), which the C1 lead does not follow. This is the pending row
-f0_q_spread; the fast cell with Q-selected copy fingers on fixed lines, in
-the note on the attempt with lines faster than their copies, held that delay
-within 0.01 ns and was not taken in.
+At the setting of 0.5 the response is not a clean second-order shape, and the
+fit of the loop bench gives no value. At the setting of 0.71 the fit finds a
+pair at 11.1 MHz with a Q of 0.648, so neither of the two lower settings gives
+the Q that its name promises. OTA2's delay at those settings is 3.5 to 7.5 ns at
+code 16 (the diode units that q_sel switches load its lines), which the C1
+lead does not follow. This is the pending row f0_q_spread; the fast cell with
+Q-selected copy fingers on fixed lines, in the note on the attempt with lines
+faster than their copies, held that delay within 0.01 ns and was not taken in.
 
 7 Noise
 =======
