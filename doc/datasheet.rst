@@ -75,10 +75,14 @@ vcalp, vcaln                input      vcm ± 15.8 mV        calibration input, 
 ibias                       input      10 µA at 27 °C       master bias, proportional to absolute temperature
 clk                         input      50 MHz               calibration clock
 rst_n                       input      logic                active low; the search starts at its release
-q_sel1, q_sel0              input      logic                Q of 0.5, 0.71, 1 or 2 (00, 01, 10, 11)
+q_sel1, q_sel0              input      logic                Q of 1 at 10, raised at 11 (2.09 at tt, section 6); 00 and 01 below
 cal_bypass, code_in5..0     input      logic                hold code_in in place of the search result
 cal_done, code5..0          output     logic                calibration finished, code in use
 ==========================  =========  ===================  ======================================================================
+
+q_sel steers OTA2's diode units. Only the setting 10 is held to a Q, the Q of
+1 of the specification. The setting 11 raises Q, while 00 and 01 do not give
+the Q of 0.5 or 0.71 for which their units were sized (section 6).
 
 3 Operating conditions
 ======================
@@ -213,22 +217,22 @@ held.
    (runs of tools/plot_responses.py named in plots/responses.txt, code 27 in
    every run).
 
-The following table gives the loop bench's fit at each Q setting in these
-runs.
+The following table gives the loop bench's fit at each setting of q_sel in
+these runs.
 
-=========  ============  ============  ===================================================
-Q setting  f0 (MHz)      Q             Fit
-=========  ============  ============  ===================================================
-0.5        \-            \-            a real root at 5.42 MHz lies alone below the pair
-0.71       11.1          0.648         fitted
-1          9.77          0.983         fitted
-2          9.44          2.09          fitted
-=========  ============  ============  ===================================================
+=================  ============  ============  ===================================================
+q_sel (sized for)  f0 (MHz)      Q             Fit
+=================  ============  ============  ===================================================
+00 (0.5)           \-            \-            a real root at 5.42 MHz lies alone below the pair
+01 (0.71)          11.1          0.648         fitted
+10 (1)             9.77          0.983         fitted
+11 (2)             9.44          2.09          fitted
+=================  ============  ============  ===================================================
 
-At the setting of 0.5 the response is not a clean second-order shape, and the
-fit of the loop bench gives no value. At the setting of 0.71 the fit finds a
-pair at 11.1 MHz with a Q of 0.648, so neither of the two lower settings gives
-the Q that its name promises. OTA2's delay at those settings is 3.5 to 7.5 ns at
+At 00 the response is not a clean second-order shape, and the fit of the loop
+bench gives no value. At 01 the fit finds a pair at 11.1 MHz with a Q of
+0.648, so neither of the two lower settings gives the Q for which its diode
+units were sized. OTA2's delay at those settings is 3.5 to 7.5 ns at
 code 16 (the diode units that q_sel switches load its lines), which the C1
 lead does not follow. This is the pending row f0_q_spread; the fast cell with
 Q-selected copy fingers on fixed lines, in the note on the attempt with lines

@@ -467,3 +467,9 @@ signoff/pending that holds it.
      - serious
      - OTAs take vcmi, fed from vcm through a triode PMOS onto 3.8 pF.
      - Rows f0_vcm_stiff, q_vcm_stiff, f0_loads_to_vcm, q_loads_to_vcm.
+   * - R56
+     - The port tables promised Q of 0.5, 0.71, 1 and 2 from q_sel; only 10
+       is held to a Q, and 00 and 01 miss theirs.
+     - moderate
+     - Port tables narrowed to what the runs show.
+     - Datasheet section 6 fits; f0_q_spread in signoff/pending.

@@ -67,7 +67,7 @@ The top level (cells/llanotune.spice) has the following ports. References, the c
 | ibias | input | 10 uA at 27 °C | master bias current, proportional to absolute temperature (PTAT) |
 | clk | input | 50 MHz | calibration clock |
 | rst_n | input | logic | active low; the search starts at its release |
-| q_sel1, q_sel0 | input | logic | Q of 0.5, 0.71, 1 or 2 (codes 0 to 3) |
+| q_sel1, q_sel0 | input | logic | Q of 1 at 10, raised at 11 (2.09 at tt); 00 and 01 do not give the Q of 0.5 and 0.71 for which OTA2's diode units were sized (datasheet, section 6) |
 | cal_bypass, code_in5..0 | input | logic | hold code_in in place of the search result |
 | cal_done, code5..0 | output | logic | calibration finished, code in use |
 
