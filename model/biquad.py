@@ -46,7 +46,11 @@ def ideal_k(core):
 # First order in the delays:
 #   f0  = f0i (1 + k w0 (tau2 - tauz1) / 2)
 #   1/Q = [k - w0 (tau1 + tau3 - tauz1 - tauz2)] / sqrt(1 + k w0 (tauz1 - tau2))
-# and the second-order rise of f0 by w0^2 (((tau1 + tau3)^2)/2 - tauz1 tauz2) / 2.
+# The second-order factor completes the same expansion of the exact root
+# below, with T = tau1 + tau3:
+#   1 + w0^2 [(tauz1 + tauz2) T/2 - T^2/4 - tauz1 tauz2/2
+#             + k^2 (3 tauz1^2 - 10 tauz1 tau2 + 5 tau2^2)/8]
+# A loop delay alone lowers f0 at second order.
 
 def first_order_f0_factor(core):
     w0 = ideal_w0(core)
@@ -55,8 +59,12 @@ def first_order_f0_factor(core):
 
 def second_order_f0_factor(core):
     w0 = ideal_w0(core)
+    k = ideal_k(core)
     loop_delay = core.tau1 + core.tau3
-    return 1.0 + w0 ** 2 * (loop_delay ** 2 / 2.0 - core.tauz1 * core.tauz2) / 2.0
+    leads = core.tauz1 + core.tauz2
+    damping = 3 * core.tauz1 ** 2 - 10 * core.tauz1 * core.tau2 + 5 * core.tau2 ** 2
+    return 1.0 + w0 ** 2 * (leads * loop_delay / 2 - loop_delay ** 2 / 4 - core.tauz1 * core.tauz2 / 2
+                            + k ** 2 * damping / 8)
 
 
 def f0(core):

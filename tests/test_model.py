@@ -40,9 +40,9 @@ def test_unequal_capacitors():
 @pytest.mark.parametrize("delay", [0.5e-9, -0.5e-9])
 def test_damping_delay_moves_f0_by_first_order(delay):
     w0 = GM / C
-    shifted = biquad.f0(core(tau2=delay)) / biquad.f0(core())
+    shifted = biquad.first_order_f0_factor(core(tau2=delay))
     assert shifted == pytest.approx(1 + w0 * delay / 2, rel=1e-12)
-    assert (shifted > 1) == (delay > 0)
+    assert (biquad.f0(core(tau2=delay)) > biquad.f0(core())) == (delay > 0)
 
 
 def test_lead_cancels_damping_delay():
@@ -56,10 +56,24 @@ def test_loop_delay_raises_q():
 
 
 def test_second_order_term():
+    # a loop delay alone lowers f0 by (w0 T)^2 / 4
     w0 = GM / C
     loop = 3e-9
     factor = biquad.second_order_f0_factor(core(tau1=loop / 2, tau3=loop / 2))
-    assert factor == pytest.approx(1 + w0 ** 2 * loop ** 2 / 4, rel=1e-12)
+    assert factor == pytest.approx(1 - w0 ** 2 * loop ** 2 / 4, rel=1e-12)
+
+
+@pytest.mark.parametrize("delays, limit", [
+    (dict(tau1=0.5e-9, tau3=0.5e-9), 1e-4), (dict(tau2=0.8e-9), 1e-4), (dict(tauz1=0.8e-9), 1e-4),
+    (dict(tauz2=0.8e-9), 1e-4), (dict(tau1=1e-9, tau2=1.3e-9, tau3=1e-9, tauz1=0.7e-9, tauz2=1.1e-9), 3e-4),
+])
+@pytest.mark.parametrize("gm2", [GM, GM / 2])
+def test_formulas_follow_exact_root_to_third_order(delays, limit, gm2):
+    # w0 times one delay is 0.05 to 0.06 here, where a second-order term
+    # missing or of the wrong sign leaves 2e-4 or more
+    shaped = core(gm2=gm2, **delays)
+    f0, _ = biquad.exact_pole(shaped)
+    assert biquad.f0(shaped) / f0 - 1 == pytest.approx(0.0, abs=limit)
 
 
 def test_exact_pole_without_delays():
