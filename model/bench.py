@@ -34,6 +34,10 @@ LEAD_KEEP        = {"vdd", "vss", "v1", "v2", "vcm", "vtail", "c1top", "c2top", 
 COPY_NODES       = ("cp", "cpj", "cn", "cnj")
 REPLICA_NODES    = ("cr", "cr2") + COPY_NODES
 
+INTEGRATING      = ("v1", "v2")
+LEAD_TOPS        = ("c1top", "c2top")
+PINS             = ("lp", "bp", "hp", "bs", "ap")
+
 
 # ============================================================================
 # Deck texts
@@ -116,6 +120,88 @@ def lead_deck(core):
         lines.append(f"alter {source} ac = 0")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+# The node deck is the whole extracted core, biased as after calibration,
+# with v1, v2, iin and the pins held at vcm by their own sources. Each
+# integrating node is split three ways (the gates on it, the drains on it,
+# and its wiring with the lead), so that each part's current is read alone
+# and the OTAs' output currents stay out of the device figures.
+NODE_PORTS       = ("v1", "v1_gate", "v1_drain", "v2", "v2_gate", "v2_drain")
+HELD             = NODE_PORTS + ("iin",) + PINS
+AFTER_CALIBRATION = {
+    "en": "0", "en_b": "{vdd}", "rst": "{vdd}", "rst_b": "0", "join": "0", "join_b": "{vdd}",
+    "swap": "0", "swap_b": "{vdd}", "sample": "0", "sample_b": "{vdd}",
+    "sb": "{vdd*lsb}", "sbb": "{vdd*(1-lsb)}", "sc": "{vdd*lsc}", "scb": "{vdd*(1-lsc)}",
+    "sd": "{vdd*lsd}", "sdb": "{vdd*(1-lsd)}",
+    "vcalp": "{vcm+dv_cal/2}", "vcaln": "{vcm-dv_cal/2}", "vrst": "{vrst}", "vthr": "{vthr}",
+}
+BIAS_PORTS       = {"vdd", "vss", "vcm", "vtail", "vfold", "vcp", "vcn", "cr_s", "cr2_s"}
+
+
+def split_device(device):
+    """A transistor line with a gate on v1 or v2 moved to v1_gate or v2_gate,
+    and a drain or source to v1_drain or v2_drain."""
+    if "fet" not in device.model or len(device.nodes) != 4:
+        raise ModelError(f"core: '{device.line}' on an integrating node is not a transistor")
+    drain, gate, source, bulk = device.nodes
+    if bulk in INTEGRATING:
+        raise ModelError(f"core: '{device.line}' has its bulk on an integrating node")
+    nodes = [f"{drain}_drain" if drain in INTEGRATING else drain,
+             f"{gate}_gate" if gate in INTEGRATING else gate,
+             f"{source}_drain" if source in INTEGRATING else source, bulk]
+    fields = device.line.split()
+    return " ".join([fields[0]] + nodes + fields[5:]), set(nodes)
+
+
+def node_deck(core):
+    lines, parts = [], set()
+    for device in core.devices:
+        if device.model != MIM and set(device.nodes) & set(INTEGRATING) and not set(device.nodes) & set(LEAD_TOPS):
+            line, nodes = split_device(device)
+            lines.append(line)
+            parts |= nodes
+        else:
+            lines.append(device.line)
+    missing = [name for name in NODE_PORTS if name not in INTEGRATING and name not in parts]
+    if missing:
+        raise ModelError(f"core: no devices on {', '.join(missing)}")
+    if not core.touching(["vcmi"]):
+        raise ModelError("core: no devices on vcmi")
+    unknown = [port for port in core.ports if port not in BIAS_PORTS | set(HELD) | set(AFTER_CALIBRATION)]
+    if unknown:
+        raise ModelError(f"core: no level for port {', '.join(unknown)} in the node deck")
+    lines += [f"cw{index} {first} {second} {value:.6g}" for index, (first, second, value) in enumerate(core.wiring)]
+
+    ports = core.ports + list(NODE_PORTS) + ["vcmi"]
+    deck = [".option num_threads=1", DAC, ".param half_on=0"]
+    deck += [f"vq_{name} {name} 0 {level}" for name, level in AFTER_CALIBRATION.items()]
+    deck += [f"vn_{name} {name} 0 dc {{vcm}} ac 0" for name in HELD]
+    deck += ["xnodes " + " ".join("0" if port == "vss" else port for port in ports) + " core_nodes",
+             ".subckt core_nodes " + " ".join(ports), *lines, ".ends"]
+
+    def drive(levels):
+        return [f"  alter vn_{name} ac = {levels.get(name, 0)}" for name in HELD] + \
+               ["  destroy all", "  ac lin 1 10meg 10meg"]
+
+    def echo(figure, expression):
+        return [f"  let x = {expression}", f"  echo \"{figure} = $&x\""]
+
+    control = [".control", "foreach code " + " ".join(str(code) for code in LEAD_CODES),
+               "  alterparam code = $code", "  reset"]
+
+    # Gates and the pickup with the whole node moving, drains alone, since
+    # the node's own OTA outputs land on the drain part.
+    for node in INTEGRATING:
+        control += drive({node: 1, f"{node}_gate": 1, f"{node}_drain": 1})
+        control += echo(f"gates_{node}_code{{$code}}_ff", f"imag(-i(vn_{node}_gate)) * 1e15 / (2 * pi * 10e6)")
+        control += echo(f"pickup_{node}_code{{$code}}", "real(v(vcmi))")
+        control += drive({f"{node}_drain": 1})
+        control += echo(f"drains_{node}_code{{$code}}_ff", f"imag(-i(vn_{node}_drain)) * 1e15 / (2 * pi * 10e6)")
+    control += drive({"iin": 1})
+    control += echo("pickup_iin_code{$code}", "real(v(vcmi))")
+    control += ["end", ".endc"]
+    return "\n".join(deck + control) + "\n"
 
 
 # The OTA deck wires OTA1, OTA2 with its six legs, and OTA3 with the lp and hp cells as
@@ -205,7 +291,7 @@ def copy_at(tables, gain, code):
 # ============================================================================
 
 class Model:
-    def __init__(self, ota, lead, tables, gain, core_netlist, base, levels):
+    def __init__(self, ota, lead, nodes, tables, gain, core_netlist, base, levels):
         source = "ota deck"
         self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
         self.gm3 = code_table(ota, r"gm3_code(\d+)_us", base, source)
@@ -220,15 +306,37 @@ class Model:
         self.branch1 = code_table(lead, r"branch1_code(\d+)_ff", base, source, log=False)
         self.branch2 = code_table(lead, r"branch2_code(\d+)_ff", base, source, log=False)
 
-        # v1 and v2 carry their own wiring besides the branch behind each lead
-        self.wire_v1 = core_netlist.wiring_capacitance("v1")
-        self.wire_v2 = core_netlist.wiring_capacitance("v2")
+        source = "node deck"
+        self.devices_v1 = self.devices(nodes, "v1", base)
+        self.devices_v2 = self.devices(nodes, "v2", base)
+        self.pickup_v1 = code_table(nodes, r"pickup_v1_code(\d+)", base, source, log=False)
+        self.pickup_v2 = code_table(nodes, r"pickup_v2_code(\d+)", base, source, log=False)
+        self.pickup_iin = code_table(nodes, r"pickup_iin_code(\d+)", base, source, log=False)
+
+        # v1 and v2 carry their own wiring besides the branch behind each lead.
+        # Their couplings to the lead's nodes are left out here, because the
+        # lead deck already counts them in the branch.
+        self.wire_v1 = self.wiring_past_lead(core_netlist, "v1")
+        self.wire_v2 = self.wiring_past_lead(core_netlist, "v2")
         self.c_rise = self.replica_capacitance(lead, core_netlist, "cr")
         self.c_fall = self.replica_capacitance(lead, core_netlist, "cr2")
 
         self.tables, self.gain = tables, gain
         self.vrst, self.vthr = levels["vrst"], levels["vthr"]
         self.linear = {}
+
+    @staticmethod
+    def devices(nodes, node, base):
+        """Gates and drains on one integrating node, against code (fF)."""
+        gates = code_table(nodes, rf"gates_{node}_code(\d+)_ff", base, "node deck", log=False)
+        drains = code_table(nodes, rf"drains_{node}_code(\d+)_ff", base, "node deck", log=False)
+        return lambda point: gates(point) + drains(point)
+
+    @staticmethod
+    def wiring_past_lead(core_netlist, node):
+        lead_nodes = set(LEAD_NODES)
+        return sum(value for first, second, value in core_netlist.wiring
+                   if node in (first, second) and not {first, second} & lead_nodes)
 
     @staticmethod
     def replica_capacitance(lead, core_netlist, top):
@@ -238,15 +346,30 @@ class Model:
         copies = sum(node(name) for name in COPY_NODES) / 2
         return need(lead, f"mim_{top}_ff", "lead deck") * 1e-15 + node(top) + copies
 
-    def core(self, point):
-        tauz1 = self.lead1(point) * self.branch1(point) * 1e-15
-        tauz2 = self.lead2(point) * self.branch2(point) * 1e-15
+    def core(self, point, devices=True, pickups=True):
+        branch1, branch2 = self.branch1(point) * 1e-15, self.branch2(point) * 1e-15
+
+        # The gates of the pairs and the drains of the outputs on each node
+        # load it as well, at the bias of the working core.
+        c1 = branch1 + self.wire_v1 + (self.devices_v1(point) * 1e-15 if devices else 0.0)
+        c2 = branch2 + self.wire_v2 + (self.devices_v2(point) * 1e-15 if devices else 0.0)
+
+        # Each lead is in series with its branch alone, so against the whole
+        # node capacitance its time is R Cb (Cb / C).
+        tauz1 = self.lead1(point) * branch1 * branch1 / c1
+        tauz2 = self.lead2(point) * branch2 * branch2 / c2
+
+        # iin follows vcmi through the follower, so what vcmi picks up from
+        # iin returns to it and scales both pickups by 1 / (1 - p_iin).
+        follow = 1.0 / (1.0 - self.pickup_iin(point))
+        pickup1 = self.pickup_v1(point) * follow if pickups else 0.0
+        pickup2 = self.pickup_v2(point) * follow if pickups else 0.0
+
         return biquad.Core(
             gm1=self.gm1(point) * 1e-6, gm2=self.gm2(point) * 1e-6, gm3=self.gm3(point) * 1e-6,
-            c1=self.branch1(point) * 1e-15 + self.wire_v1,
-            c2=self.branch2(point) * 1e-15 + self.wire_v2,
+            c1=c1, c2=c2,
             tau1=self.tau1(point) * 1e-9, tau2=self.tau2(point) * 1e-9, tau3=self.tau3(point) * 1e-9,
-            tauz1=tauz1, tauz2=tauz2)
+            tauz1=tauz1, tauz2=tauz2, pickup1=pickup1, pickup2=pickup2)
 
     def replica_at(self, code):
         voltage, up, down = copy_at(self.tables, self.gain, code)
@@ -324,12 +447,13 @@ def main():
     need(pair, "pair_done", "pair deck")
     tables, gain = copy_tables(pair_folder, base, levels["vmid"])
     lead, _ = runner.run("lead", lead_deck(core_netlist))
+    nodes, _ = runner.run("nodes", node_deck(core_netlist))
     spread, _ = runner.run("spread_gm", body("benches/model/spread_gm.sp"), mismatch=True)
     offsets, _ = runner.run("spread_comparator", body("benches/model/spread_comparator.sp"), mismatch=True)
     spread.update(offsets)
 
     # calibration and filter
-    model = Model(ota, lead, tables, gain, core_netlist, base, levels)
+    model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels)
     code = model.calibrate()
     point = search.running_point(code)
     core = model.core(point)
@@ -337,6 +461,10 @@ def main():
     q_bp = biquad.q(core)
     f0_exact, q_exact = biquad.exact_pole(core)
     uncalibrated = biquad.f0(model.core(32))
+
+    # size of each term at the model's code
+    without_devices = biquad.f0(model.core(point, devices=False))
+    without_pickups = biquad.f0(model.core(point, pickups=False))
     results, sigma_matched, sigma_fast, sigma_offset = draws(model, spread)
     error = results[:, 1] / F_TARGET - 1
     spread_3sigma = 3 * np.std(results[:, 1], ddof=1) / np.mean(results[:, 1]) * 100
@@ -357,6 +485,12 @@ def main():
     print(f"q_exact = {q_exact:.6g}")
     print(f"f0_first_order_pct = {(biquad.first_order_f0_factor(core) - 1) * 100:.6g}")
     print(f"f0_second_order_pct = {(biquad.second_order_f0_factor(core) - 1) * 100:.6g}")
+    print(f"f0_devices_pct = {(f0 / without_devices - 1) * 100:.6g}")
+    print(f"f0_pickup_pct = {(f0 / without_pickups - 1) * 100:.6g}")
+    print(f"c1_devices_ff = {model.devices_v1(point):.6g}")
+    print(f"c2_devices_ff = {model.devices_v2(point):.6g}")
+    print(f"pickup_v1 = {core.pickup1:.6g}")
+    print(f"pickup_v2 = {core.pickup2:.6g}")
     print(f"f0_spread_3sigma_pct = {spread_3sigma:.6g}")
     print(f"f0_within_4pct_pct = {within:.6g}")
     print(f"f0_draw_min_mhz = {results[:, 1].min() / 1e6:.6g}")

@@ -14,6 +14,8 @@ class Core:
     c1, c2: total capacitance on v1 and v2 (F)
     tau1, tau2, tau3: effective OTA delays (s)
     tauz1, tauz2: phase-lead times of the C1 and C2 branches (s)
+    pickup1, pickup2: vcmi/v1 and vcmi/v2, what the pairs' gates carry from
+    each integrating node into the OTAs' reference
     """
     gm1: float
     gm2: float
@@ -25,19 +27,38 @@ class Core:
     tau3: float = 0.0
     tauz1: float = 0.0
     tauz2: float = 0.0
+    pickup1: float = 0.0
+    pickup2: float = 0.0
 
 
 # ============================================================================
 # Ideal biquad
 # ============================================================================
+# Every OTA takes vcmi as its reference, and vcmi follows the integrating
+# nodes by their pickups p1 and p2:
+#   s C1 v1 = Iin - gm2 (v1 - vcmi) - gm3 (v2 - vcmi)
+#   s C2 v2 = gm1 (v1 - vcmi),   vcmi = p1 v1 + p2 v2
+# so that
+#   w0^2    = gm1 gm3 (1 - p1 - p2) / (C1 C2)
+#   k w0 C1 = gm2 (1 - p1) - gm3 p1 + gm1 p2 C1 / C2
+
+def loop_share(core):
+    """Part of v1 and v2 that the OTAs see past their reference."""
+    share = 1.0 - core.pickup1 - core.pickup2
+    if share <= 0.0:
+        raise ValueError("the reference's pickups leave the OTAs no input")
+    return share
+
 
 def ideal_w0(core):
-    return math.sqrt(core.gm1 * core.gm3 / (core.c1 * core.c2))
+    return math.sqrt(core.gm1 * core.gm3 * loop_share(core) / (core.c1 * core.c2))
 
 
 def ideal_k(core):
     """Damping k with w0 C1 as the unit, so that Q = 1/k."""
-    return core.gm2 / (ideal_w0(core) * core.c1)
+    damping = (core.gm2 * (1 - core.pickup1) - core.gm3 * core.pickup1
+               + core.gm1 * core.pickup2 * core.c1 / core.c2)
+    return damping / (ideal_w0(core) * core.c1)
 
 
 # ============================================================================
@@ -50,7 +71,9 @@ def ideal_k(core):
 # below, with T = tau1 + tau3:
 #   1 + w0^2 [(tauz1 + tauz2) T/2 - T^2/4 - tauz1 tauz2/2
 #             + k^2 (3 tauz1^2 - 10 tauz1 tau2 + 5 tau2^2)/8]
-# A loop delay alone lowers f0 at second order.
+# A loop delay alone lowers f0 at second order. The pickups' share of the
+# damping carries the delays of OTA1 and OTA3 rather than tau2, which the
+# expansion leaves out (under 0.1% of f0 at the measured pickups).
 
 def first_order_f0_factor(core):
     w0 = ideal_w0(core)
@@ -85,9 +108,11 @@ def q(core):
 # ============================================================================
 # Exact root of the delayed denominator
 # ============================================================================
-# Y1 Y2 + gm2 e^(-s tau2) Y2 + gm1 gm3 e^(-s (tau1 + tau3)) = 0 with each
-# capacitor behind its lead, Y = s C / (1 + s tauz), solved by Newton's method
-# from the ideal pole. The first-order formulas above are its expansion.
+# With G = gm e^(-s tau) for each OTA and each capacitor behind its lead,
+# Y = s C / (1 + s tauz), the node equations above give
+#   Y1 Y2 + Y1 G1 p2 + Y2 [G2 (1 - p1) - G3 p1] + G1 G3 (1 - p1 - p2) = 0
+# solved by Newton's method from the ideal pole. The formulas above are its
+# expansion.
 
 NEWTON_STEPS = 60
 
@@ -95,8 +120,11 @@ NEWTON_STEPS = 60
 def denominator(core, s):
     y1 = s * core.c1 / (1 + s * core.tauz1)
     y2 = s * core.c2 / (1 + s * core.tauz2)
-    return (y1 * y2 + core.gm2 * cmath.exp(-s * core.tau2) * y2
-            + core.gm1 * core.gm3 * cmath.exp(-s * (core.tau1 + core.tau3)))
+    g1 = core.gm1 * cmath.exp(-s * core.tau1)
+    g2 = core.gm2 * cmath.exp(-s * core.tau2)
+    g3 = core.gm3 * cmath.exp(-s * core.tau3)
+    return (y1 * y2 + y1 * g1 * core.pickup2 + y2 * (g2 * (1 - core.pickup1) - g3 * core.pickup1)
+            + g1 * g3 * loop_share(core))
 
 
 def exact_pole(core):

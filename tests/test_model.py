@@ -76,6 +76,28 @@ def test_formulas_follow_exact_root_to_third_order(delays, limit, gm2):
     assert biquad.f0(shaped) / f0 - 1 == pytest.approx(0.0, abs=limit)
 
 
+def test_pickups_in_ideal_biquad():
+    # w0^2 = gm1 gm3 (1 - p1 - p2) / (C1 C2), k w0 C1 = gm2 (1 - p1) - gm3 p1 + gm1 p2 C1 / C2
+    picked = core(pickup1=0.01, pickup2=0.03)
+    w0 = GM / C * math.sqrt(0.96)
+    assert biquad.f0(picked) == pytest.approx(w0 / (2 * math.pi), rel=1e-12)
+    assert biquad.q(picked) == pytest.approx(w0 * C / (GM * 1.01), rel=1e-12)
+    f0, quality = biquad.exact_pole(picked)
+    assert f0 == pytest.approx(w0 / (2 * math.pi), rel=1e-9)
+    assert quality == pytest.approx(w0 * C / (GM * 1.01), rel=1e-9)
+
+
+def test_pickups_with_delays_follow_exact_root():
+    picked = core(pickup1=0.008, pickup2=0.012, tau1=1e-9, tau2=1.3e-9, tau3=1e-9, tauz1=0.7e-9, tauz2=1.1e-9)
+    f0, _ = biquad.exact_pole(picked)
+    assert biquad.f0(picked) / f0 - 1 == pytest.approx(0.0, abs=3e-4)
+
+
+def test_pickups_leaving_no_input_fail():
+    with pytest.raises(ValueError):
+        biquad.f0(core(pickup1=0.6, pickup2=0.4))
+
+
 def test_exact_pole_without_delays():
     for gm2 in (GM, GM / 2, 2 * GM):
         f0, quality = biquad.exact_pole(core(gm2=gm2))
@@ -213,6 +235,55 @@ def test_netlist_capacitances():
     assert core_netlist.mim_units("cr") == [(6.2, 6.2)] * 3
     lead = [device for device in core_netlist.touching(["c1top"]) if "pfet" in device.model]
     assert rename(lead[0], {"c1top", "v1", "vdd"}, "vss").split()[1:5] == ["c1top", "vss", "v1", "vdd"]
+
+
+def node_core(text=None):
+    return read_subcircuit(text or (CASES / "model_nodes.spice").read_text(), "core", "case")
+
+
+def test_node_deck_splits_integrating_nodes():
+    from model.bench import node_deck
+    deck = node_deck(node_core()).splitlines()
+    devices = {line.split()[0]: line.split()[1:5] for line in deck if line.startswith("Xm")}
+    assert devices["Xm1"] == ["xota1_fa", "v1_gate", "xota1_s1", "vss"]
+    assert devices["Xm3"] == ["v2_drain", "vcp", "xota1_fb", "vdd"]
+    assert devices["Xm4"] == ["xota3_fb", "v2_gate", "xota3_s2", "vss"]
+    assert devices["Xm5"] == ["v1_drain", "vcn", "xota3_jo", "vss"]
+    assert devices["Xm6"] == ["c1top", "vzg", "v1", "vdd"]
+    assert "cw1 v1 vcmi 2.5e-15" in deck
+    assert any(line.startswith('  echo "pickup_iin_code{$code}') for line in deck)
+
+
+@pytest.mark.parametrize("change", [
+    ("Xm4 xota3_fb v2 ", "Xm4 xota3_fb vss "),
+    ("Xm5 v1 vcn", "Xm5 vss vcn"),
+    ("vcmi", "vx"),
+    ("Cw1 v1 vss 53f", "Xr1 v1 vss vss sky130_fd_pr__res_high_po w=1 l=1"),
+    (".subckt core vdd vss", ".subckt core vdd vss swap_x"),
+])
+def test_node_deck_needs_its_parts(change):
+    from model.bench import node_deck
+    text = (CASES / "model_nodes.spice").read_text().replace(*change)
+    with pytest.raises(ModelError):
+        node_deck(node_core(text))
+
+
+def test_node_figures_needed():
+    from model.bench import Model
+    nodes = read_figures("gates_v1_code16_ff = 39.0\ngates_v1_code32_ff = 39.1\n"
+                         "drains_v1_code16_ff = 18.9\ndrains_v1_code32_ff = 19.4\n", "log")
+    assert Model.devices(nodes, "v1", 5)(24) == pytest.approx(39.05 + 19.15)
+    with pytest.raises(ModelError):
+        Model.devices(nodes, "v2", 5)
+    del nodes["drains_v1_code32_ff"]
+    with pytest.raises(ModelError):
+        Model.devices(nodes, "v1", 5)
+
+
+def test_wiring_past_the_lead():
+    from model.bench import Model
+    core_netlist = read_subcircuit((CASES / "model_core.spice").read_text(), "core", "case")
+    assert Model.wiring_past_lead(core_netlist, "v1") == pytest.approx(53e-15)
 
 
 @pytest.mark.parametrize("text", [
