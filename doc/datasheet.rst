@@ -309,48 +309,71 @@ Its inputs are the following, each from a deck run at the same corner:
 * the resistance of each lead and the capacitance behind it, cut from the
   extracted core with the lead-gate bias (a deck typed out by model/bench.py),
   and the MIM arrays of Cr and Cr2,
+* from the whole extracted core biased as after calibration, with v1, v2, iin
+  and the pins held (the node deck, typed out by model/bench.py): the
+  capacitance of the gates and of the drains on v1 and v2, the pickups
+  p1 = vcmi/v1 and p2 = vcmi/v2 at 10 MHz and that of iin, and what 2bs − ap
+  draws from the pins when they swing as the band-pass current swings them,
 * the wiring capacitance of v1, v2, Cr, Cr2 and the copy nodes, read from the
-  extracted netlist,
+  extracted netlist, less the couplings of v1 and v2 to the lead's nodes,
+  which the lead deck counts,
+* the load on the pins, read from the testbench include,
 * the gm spread of 16 matched and 8 fast cells and the offset spread of 12
   comparators under the kit's mismatch (benches/model/spread_gm.sp and
   spread_comparator.sp, typed out by model/gen_spread.py),
 * the input-referred noise from ``.noise`` at the model's code
   (benches/model/noise.sp).
 
-The pole frequency and Q follow the first-order formulas with the
-second-order term::
+Every OTA sees its input node less vcmi, and vcmi follows v1 and v2 by the
+pickups, each scaled by 1/(1 − p_iin) because iin follows vcmi through the
+follower. The node equations then give ω0 and k, and the pole frequency and
+Q follow the first-order formulas with the second-order factor::
 
-    f0  = (√(gm1·gm3/(C1·C2))/2π) · (1 + k·ω0·(τ2 − τz1)/2) · (1 + ω0²·(½(τ1 + τ3)² − τz1·τz2)/2)
-    1/Q = [k − ω0·(τ1 + τ3 − τz1 − τz2)] / √(1 + k·ω0·(τz1 − τ2))
+    ω0²   = gm1·gm3·(1 − p1 − p2)/(C1·C2)
+    k·ω0  = [gm2·(1 − p1) − gm3·p1]/C1 + gm1·p2/C2
+    f0    = (ω0/2π) · (1 + k·ω0·(τ2 − τz1)/2)
+            · (1 + ω0²·[(τz1 + τz2)·T/2 − T²/4 − τz1·τz2/2 + k²·(3τz1² − 10τz1·τ2 + 5τ2²)/8])
+    1/Q   = [k − ω0·(T − τz1 − τz2)] / √(1 + k·ω0·(τz1 − τ2))
 
-where τz = R_lead·C. The replica's two ramps are integrated through the copy
-tables with their capacitances, and the comparator judges their sum. The
-copies reach their new capacitor at the swap still carrying the old sign, so
-the second half of each ramp is shortened by twice the replica OTA's delay,
-taken as OTA1's effective delay at the trial code (the replica bench measures
-this lag as swap_lag_pct, 1.45% of the ramp at tt). Each of
-1000 draws (seed 20261225) gives the replica copies, OTA1 and OTA3 a gm error
-and the comparator an offset, runs the six-trial search, and takes f0 at the
-code reached plus the half-LSB leg. The model also prints the exact root of
-the delayed denominator, which the first-order formulas expand.
+where T = τ1 + τ3, C1 and C2 hold the branch, the wiring and the devices of
+each node, and τz = R_lead·Cb²/C with Cb the branch behind the lead. The
+product of the two factors follows the exact root of the delayed denominator
+to third order in the delays. The loop fits f0 to bp/(2bs − ap) with each pin
+behind its load ZL, and what the pins draw back leaves ε·bp in the reference,
+with ε = ZL·(g + sC). The fit therefore reads the pole s0 raised as follows,
+and the model's f0 is this reading::
+
+    f0 read = f0 · (1 + k·Im ε(s0)/√(4 − k²))
+
+The replica's two ramps are integrated through the copy tables with their
+capacitances, and the comparator judges their sum. The copies reach their new
+capacitor at the swap still carrying the old sign, so the second half of each
+ramp is shortened by twice the replica OTA's delay, taken as OTA1's effective
+delay at the trial code (the replica bench measures this lag as swap_lag_pct,
+1.45% of the ramp at tt). Each of 1000 draws (seed 20261225) gives the replica
+copies, OTA1 and OTA3 a gm error and the comparator an offset, runs the
+six-trial search, and takes f0 at the code reached plus the half-LSB leg. The
+model also prints the exact root of the delayed denominator, which the
+first-order formulas expand.
 
 The following table gives the model against the transistors at each corner
-(model bench).
+in the CI run of commit 0e3000e (model bench), before the OTAs took vcmi and
+before the node deck and the pins' reading were taken into the model.
 
 .. include:: results_model.rst
 
-The model agrees with the loop within 2% at every corner, with the least
-margin at tt (+1.17%), where it reaches code 27 against the loop's 26. At the
-ss corners it reaches code 40 against 39 and its f0 at that code meets the
-loop's within 0.13%; near the trial at code 40 its decision lies within 1 to
-3 mV of the threshold there, so that agreement rests on the code step. Its
-own calibrated f0 is 9.63 to 10.22 MHz, inside the model's f0 row at every
-corner. The exact root of the delayed denominator lies 0.7 to 1.5% below the
-first-order f0. Over 1000 draws the model's three-sigma f0 spread is 0.56 to
-4.0%, and the share of draws within ±4% is 100% at tt and ff_hot, 66% at
-ss_cold, 83% at ss_hot and 69% at ff_cold. The attempts that brought the
-model within 2% are in the notes on the model's agreement and on its swap
-lag.
+In that run the model agreed with the loop within 2% at every corner, with the
+least margin at tt (+1.17%), and its own calibrated f0 was 9.63 to 10.22 MHz.
+On this revision the model bench (five corners, 26 December) reads f0 within
+0.43% of the loop at the loop's code at every corner. It reaches the loop's
+code at tt and ff_cold and one code below it at ss_cold, ss_hot and ff_hot, so
+model_agreement is missed at ff_hot (−2.81%) and model_f0 at ss_cold and
+ss_hot (9.556 and 9.584 MHz). The note on the model's agreement gives that run
+and the replica's reading near the thresholds. In the CI run, over 1000 draws,
+the model's three-sigma f0 spread was 0.56 to 4.0%, and the share of draws
+within ±4% was 100% at tt and ff_hot, 66% at ss_cold, 83% at ss_hot and 69% at
+ff_cold. The attempts on the model's agreement are in the notes on the model's
+agreement and on its swap lag.
 
 10 Logic and flow
 =================

@@ -26,3 +26,32 @@ At the other corners (model bench by `signoff sim` at each corner, after the thi
 The model's own f0 row (9.6 to 10.4 MHz) is therefore missed at both ss corners, where the loop itself sits 0.2 to 1.1% above the lower limit. The model reads low at tt and the ss corners and high at the ff corners; the cause of that slope over the corners was not traced.
 
 The loop's fitted f0 is not the centre of its band-pass. In the loop run of the model bench at tt (code 26), the fit gave 9.953 MHz, the band-pass ratio bp/(2 bs - ap) had its -3 dB centre at 9.772 MHz, and the raw bp at 9.591 MHz (the follower's input pole near 47 MHz tilts the latter). The model's own responses, fitted by the same code, give its root within 0.1%, so the difference lies in the transistors' responses, not in the fit. The model is compared with the fitted f0, which is the figure of the specification's rows.
+
+## With the OTAs on vcmi
+
+When the OTAs moved to vcmi and dV to 31.6 mV (commit d5ccd28), the model bench read f0 0.75 to 4.16% above the loop, and 10.644 MHz at ff_cold, outside the model's f0 row. The earlier agreement had rested on the loop's coupling through the vcm source (note on the OTAs' reference inside the loop), which the model never held. A scratch cut of the extracted core alone, with the testbench's loads on its pins and its responses fitted by the loop's own code, met the loop's f0 within 0.01% at every corner, so each term below was taken against that cut at the loop's code. The model now has the following terms, with their sizes at the model's code at tt (model bench):
+
+| Term | Measured by | f0 at tt |
+|---|---|---|
+| Gates of the pairs and drains of the outputs on v1 and v2, 58.3 and 65.4 fF | node deck, each node split into gates, drains and the rest, at the working bias | -3.14% |
+| Pickup of v1 and v2 into vcmi, 0.0074 and 0.0114 with the scale 1/(1 - p_iin) for iin (p_iin 0.0035) | node deck, real part of vcmi at 10 MHz | -0.96% |
+| Second-order factor completed (the loop delay's square had the wrong sign) | expansion of the exact root | -0.61% |
+| Lead time against the whole node, R Cb (Cb/C) in place of R Cb | lead deck and node deck | +0.18% |
+| Couplings of v1 and v2 to the lead's nodes, counted in the lead deck and again in the wiring | extracted netlist | +0.25% |
+| Reading of f0 through the loaded pins, about 30 fF and 0.6 uS drawn by 2bs - ap | node deck with the pins swung as the band-pass current swings them, and the testbench's load | +0.96% |
+
+At the loop's code the model then reads -0.18 to -0.42% from the loop at every corner, and its pole lies 0 to 0.3% below the fitted pair of the cut with its pins held. The series and the exact root of the same equations now agree within 0.09%. The remaining part was not traced further. Among its candidates are the follower's share of the pickup on C1 (about 4 fF) and the OTA deck's delays of OTA1 and OTA3, which the extracted core reads about 0.09 ns shorter at 10 MHz with its inputs driven from one side.
+
+The model bench at the five corners gave the following (`signoff sim signoff/llanotune.toml model --corner C --samples 0 -j 1`, 26 December, extracted core).
+
+| Corner | Model code, f0 | Exact root | Loop code, f0 | f0_error_signed_pct | f0 at the loop's code |
+|---|---|---|---|---|---|
+| tt | 27, 9.729 MHz | 9.641 | 27, 9.768 MHz | -0.40 | -0.40% |
+| ss_cold | 40, 9.556 MHz | 9.468 | 41, 9.724 MHz | -1.73 | -0.37% |
+| ss_hot | 41, 9.584 MHz | 9.492 | 42, 9.710 MHz | -1.30 | -0.18% |
+| ff_cold | 19, 10.176 MHz | 10.085 | 19, 10.219 MHz | -0.43 | -0.43% |
+| ff_hot | 18, 9.927 MHz | 9.848 | 19, 10.214 MHz | -2.81 | -0.27% |
+
+The exact root is the core's pole, without the pins' reading. model_agreement holds at four corners and is missed at ff_hot, and model_f0 holds at tt and the ff corners and is missed at ss_cold (9.556 MHz) and ss_hot (9.584 MHz). Each miss comes from the model's code, one below the loop's, where a code step is 1.1 to 1.4% of f0 at the ss corners and 2.6% at ff_hot.
+
+The model's replica reads 9.7 to 12.5 mV above a scratch run of the replica bench's trial on the extracted core at ss_cold, ss_hot, ff_cold and ff_hot, and 0.1 to 2.1 mV above it at tt (at the codes next to each threshold, dV of 31.6 mV). At ss_hot and ff_hot that trial itself reads +0.48 and +0.44 mV at the loop's code, which drops the bit, so the loop's code at those corners rests on less than 1 mV of its decision. The trial's ramps also start 3 to 12 mV above vrst and 16 to 29 mV below vthr, because the copies' current flows through the reset switches in the clock where reset and join overlap, and each ramp loses 7 to 14 ns at the swap against the 3.6 to 4.6 ns that the model takes from OTA1's delay. Taken into the model's ramps, these two alone moved its decision further from the trial's at five of seven points, so they were not taken in.
