@@ -40,7 +40,7 @@ When the OTAs moved to vcmi and dV to 31.6 mV (commit d5ccd28), the model bench 
 | Couplings of v1 and v2 to the lead's nodes, counted in the lead deck and again in the wiring | extracted netlist | +0.25% |
 | Reading of f0 through the loaded pins, about 30 fF and 0.6 uS drawn by 2bs - ap | node deck with the pins swung as the band-pass current swings them, and the testbench's load | +0.96% |
 
-At the loop's code the model then reads -0.18 to -0.42% from the loop at every corner, and its pole lies 0 to 0.3% below the fitted pair of the cut with its pins held. The series and the exact root of the same equations now agree within 0.09%. The remaining part was not traced further. Among its candidates are the follower's share of the pickup on C1 (about 4 fF) and the OTA deck's delays of OTA1 and OTA3, which the extracted core reads about 0.09 ns shorter at 10 MHz with its inputs driven from one side.
+At the loop's code the model then reads -0.18 to -0.42% from the loop at every corner, and its pole lies 0 to 0.3% below the fitted pair of the cut with its pins held. The series and the exact root of the same equations now agree within 0.09%. The remaining part was not traced. The output conductance of the sources on v1 and v2 (0.8 and 0.16 uS at tt in scratch runs of the node deck) and the follower's share of the pickup on C1 (about 4 fF) are left out, and each moves f0 by under 0.1%.
 
 The model bench at the five corners gave the following (`signoff sim signoff/llanotune.toml model --corner C --samples 0 -j 1`, 26 December, extracted core).
 
