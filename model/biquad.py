@@ -14,6 +14,8 @@ class Core:
     c1, c2: total capacitance on v1 and v2 (F)
     tau1, tau2, tau3: effective OTA delays (s)
     tauz1, tauz2: phase-lead times of the C1 and C2 branches (s)
+    pickup1, pickup2: vcmi/v1 and vcmi/v2, what the pairs' gates carry from
+    each integrating node into the OTAs' reference
     """
     gm1: float
     gm2: float
@@ -25,19 +27,52 @@ class Core:
     tau3: float = 0.0
     tauz1: float = 0.0
     tauz2: float = 0.0
+    pickup1: float = 0.0
+    pickup2: float = 0.0
+
+
+@dataclass
+class Readout:
+    """Output pins as the loop's fit reads them.
+
+    conductance, capacitance: what 2bs - ap draws from the pins while they
+    swing as one unit of band-pass current drives them (S, F)
+    load_r, load_c: the bench's load on each pin (ohm, F)
+    """
+    conductance: float
+    capacitance: float
+    load_r: float
+    load_c: float
 
 
 # ============================================================================
 # Ideal biquad
 # ============================================================================
+# Every OTA takes vcmi as its reference, and vcmi follows the integrating
+# nodes by their pickups p1 and p2:
+#   s C1 v1 = Iin - gm2 (v1 - vcmi) - gm3 (v2 - vcmi)
+#   s C2 v2 = gm1 (v1 - vcmi),   vcmi = p1 v1 + p2 v2
+# so that
+#   w0^2    = gm1 gm3 (1 - p1 - p2) / (C1 C2)
+#   k w0 C1 = gm2 (1 - p1) - gm3 p1 + gm1 p2 C1 / C2
+
+def loop_share(core):
+    """Part of v1 and v2 that the OTAs see past their reference."""
+    share = 1.0 - core.pickup1 - core.pickup2
+    if share <= 0.0:
+        raise ValueError("the reference's pickups leave the OTAs no input")
+    return share
+
 
 def ideal_w0(core):
-    return math.sqrt(core.gm1 * core.gm3 / (core.c1 * core.c2))
+    return math.sqrt(core.gm1 * core.gm3 * loop_share(core) / (core.c1 * core.c2))
 
 
 def ideal_k(core):
     """Damping k with w0 C1 as the unit, so that Q = 1/k."""
-    return core.gm2 / (ideal_w0(core) * core.c1)
+    damping = (core.gm2 * (1 - core.pickup1) - core.gm3 * core.pickup1
+               + core.gm1 * core.pickup2 * core.c1 / core.c2)
+    return damping / (ideal_w0(core) * core.c1)
 
 
 # ============================================================================
@@ -46,7 +81,13 @@ def ideal_k(core):
 # First order in the delays:
 #   f0  = f0i (1 + k w0 (tau2 - tauz1) / 2)
 #   1/Q = [k - w0 (tau1 + tau3 - tauz1 - tauz2)] / sqrt(1 + k w0 (tauz1 - tau2))
-# and the second-order rise of f0 by w0^2 (((tau1 + tau3)^2)/2 - tauz1 tauz2) / 2.
+# The second-order factor completes the same expansion of the exact root
+# below, with T = tau1 + tau3:
+#   1 + w0^2 [(tauz1 + tauz2) T/2 - T^2/4 - tauz1 tauz2/2
+#             + k^2 (3 tauz1^2 - 10 tauz1 tau2 + 5 tau2^2)/8]
+# A loop delay alone lowers f0 at second order. The pickups' share of the
+# damping carries the delays of OTA1 and OTA3 rather than tau2, which the
+# expansion leaves out (under 0.1% of f0 at the measured pickups).
 
 def first_order_f0_factor(core):
     w0 = ideal_w0(core)
@@ -55,8 +96,12 @@ def first_order_f0_factor(core):
 
 def second_order_f0_factor(core):
     w0 = ideal_w0(core)
+    k = ideal_k(core)
     loop_delay = core.tau1 + core.tau3
-    return 1.0 + w0 ** 2 * (loop_delay ** 2 / 2.0 - core.tauz1 * core.tauz2) / 2.0
+    leads = core.tauz1 + core.tauz2
+    damping = 3 * core.tauz1 ** 2 - 10 * core.tauz1 * core.tau2 + 5 * core.tau2 ** 2
+    return 1.0 + w0 ** 2 * (leads * loop_delay / 2 - loop_delay ** 2 / 4 - core.tauz1 * core.tauz2 / 2
+                            + k ** 2 * damping / 8)
 
 
 def f0(core):
@@ -77,9 +122,11 @@ def q(core):
 # ============================================================================
 # Exact root of the delayed denominator
 # ============================================================================
-# Y1 Y2 + gm2 e^(-s tau2) Y2 + gm1 gm3 e^(-s (tau1 + tau3)) = 0 with each
-# capacitor behind its lead, Y = s C / (1 + s tauz), solved by Newton's method
-# from the ideal pole. The first-order formulas above are its expansion.
+# With G = gm e^(-s tau) for each OTA and each capacitor behind its lead,
+# Y = s C / (1 + s tauz), the node equations above give
+#   Y1 Y2 + Y1 G1 p2 + Y2 [G2 (1 - p1) - G3 p1] + G1 G3 (1 - p1 - p2) = 0
+# solved by Newton's method from the ideal pole. The formulas above are its
+# expansion.
 
 NEWTON_STEPS = 60
 
@@ -87,8 +134,11 @@ NEWTON_STEPS = 60
 def denominator(core, s):
     y1 = s * core.c1 / (1 + s * core.tauz1)
     y2 = s * core.c2 / (1 + s * core.tauz2)
-    return (y1 * y2 + core.gm2 * cmath.exp(-s * core.tau2) * y2
-            + core.gm1 * core.gm3 * cmath.exp(-s * (core.tau1 + core.tau3)))
+    g1 = core.gm1 * cmath.exp(-s * core.tau1)
+    g2 = core.gm2 * cmath.exp(-s * core.tau2)
+    g3 = core.gm3 * cmath.exp(-s * core.tau3)
+    return (y1 * y2 + y1 * g1 * core.pickup2 + y2 * (g2 * (1 - core.pickup1) - g3 * core.pickup1)
+            + g1 * g3 * loop_share(core))
 
 
 def exact_pole(core):
@@ -108,6 +158,26 @@ def exact_pole(core):
     if s.real >= 0:
         raise ValueError("the delayed denominator has a root in the right half plane")
     return abs(s) / (2 * math.pi), abs(s) / (-2 * s.real)
+
+
+# ============================================================================
+# Readout
+# ============================================================================
+# The loop fits f0 to bp/(2bs - ap). Each pin drops its current on its load
+# ZL, so the pins swing with the band-pass current B, and what they draw back
+# leaves eps B in the reference, eps = ZL (g + s C). The fit then finds the
+# root of D(s) - k w0 s eps(s), which lies above the pole s0 by
+#   f0 read / f0 = 1 + k Im(eps(s0)) / sqrt(4 - k^2)
+
+def readout_factor(core, readout):
+    w0 = ideal_w0(core)
+    k = ideal_k(core)
+    if not 0.0 < k < 2.0:
+        raise ValueError("the biquad has no complex pole to read")
+    pole = w0 * complex(-k / 2, math.sqrt(1 - k * k / 4))
+    load = readout.load_r / (1 + pole * readout.load_r * readout.load_c)
+    eps = load * (readout.conductance + pole * readout.capacitance)
+    return 1.0 + k * eps.imag / math.sqrt(4 - k * k)
 
 
 # ============================================================================

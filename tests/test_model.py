@@ -40,9 +40,9 @@ def test_unequal_capacitors():
 @pytest.mark.parametrize("delay", [0.5e-9, -0.5e-9])
 def test_damping_delay_moves_f0_by_first_order(delay):
     w0 = GM / C
-    shifted = biquad.f0(core(tau2=delay)) / biquad.f0(core())
+    shifted = biquad.first_order_f0_factor(core(tau2=delay))
     assert shifted == pytest.approx(1 + w0 * delay / 2, rel=1e-12)
-    assert (shifted > 1) == (delay > 0)
+    assert (biquad.f0(core(tau2=delay)) > biquad.f0(core())) == (delay > 0)
 
 
 def test_lead_cancels_damping_delay():
@@ -56,10 +56,46 @@ def test_loop_delay_raises_q():
 
 
 def test_second_order_term():
+    # a loop delay alone lowers f0 by (w0 T)^2 / 4
     w0 = GM / C
     loop = 3e-9
     factor = biquad.second_order_f0_factor(core(tau1=loop / 2, tau3=loop / 2))
-    assert factor == pytest.approx(1 + w0 ** 2 * loop ** 2 / 4, rel=1e-12)
+    assert factor == pytest.approx(1 - w0 ** 2 * loop ** 2 / 4, rel=1e-12)
+
+
+@pytest.mark.parametrize("delays, limit", [
+    (dict(tau1=0.5e-9, tau3=0.5e-9), 1e-4), (dict(tau2=0.8e-9), 1e-4), (dict(tauz1=0.8e-9), 1e-4),
+    (dict(tauz2=0.8e-9), 1e-4), (dict(tau1=1e-9, tau2=1.3e-9, tau3=1e-9, tauz1=0.7e-9, tauz2=1.1e-9), 3e-4),
+])
+@pytest.mark.parametrize("gm2", [GM, GM / 2])
+def test_formulas_follow_exact_root_to_third_order(delays, limit, gm2):
+    # w0 times one delay is 0.05 to 0.06 here, where a second-order term
+    # missing or of the wrong sign leaves 2e-4 or more
+    shaped = core(gm2=gm2, **delays)
+    f0, _ = biquad.exact_pole(shaped)
+    assert biquad.f0(shaped) / f0 - 1 == pytest.approx(0.0, abs=limit)
+
+
+def test_pickups_in_ideal_biquad():
+    # w0^2 = gm1 gm3 (1 - p1 - p2) / (C1 C2), k w0 C1 = gm2 (1 - p1) - gm3 p1 + gm1 p2 C1 / C2
+    picked = core(pickup1=0.01, pickup2=0.03)
+    w0 = GM / C * math.sqrt(0.96)
+    assert biquad.f0(picked) == pytest.approx(w0 / (2 * math.pi), rel=1e-12)
+    assert biquad.q(picked) == pytest.approx(w0 * C / (GM * 1.01), rel=1e-12)
+    f0, quality = biquad.exact_pole(picked)
+    assert f0 == pytest.approx(w0 / (2 * math.pi), rel=1e-9)
+    assert quality == pytest.approx(w0 * C / (GM * 1.01), rel=1e-9)
+
+
+def test_pickups_with_delays_follow_exact_root():
+    picked = core(pickup1=0.008, pickup2=0.012, tau1=1e-9, tau2=1.3e-9, tau3=1e-9, tauz1=0.7e-9, tauz2=1.1e-9)
+    f0, _ = biquad.exact_pole(picked)
+    assert biquad.f0(picked) / f0 - 1 == pytest.approx(0.0, abs=3e-4)
+
+
+def test_pickups_leaving_no_input_fail():
+    with pytest.raises(ValueError):
+        biquad.f0(core(pickup1=0.6, pickup2=0.4))
 
 
 def test_exact_pole_without_delays():
@@ -85,6 +121,42 @@ def test_sensitivities_of_ideal_biquad():
     assert result["gm1"] == pytest.approx(0.5, abs=1e-6)
     assert result["c2"] == pytest.approx(-0.5, abs=1e-6)
     assert result["gm2"] == pytest.approx(0.0, abs=1e-6)
+
+
+# ============================================================================
+# Readout
+# ============================================================================
+
+def test_readout_of_capacitive_pins():
+    # no conductance and no load capacitance: f0 reads high by k w0 R C / 2
+    w0 = GM / C
+    for gm2 in (GM, GM / 2):
+        readout = biquad.Readout(0.0, 30e-15, 10e3, 0.0)
+        factor = biquad.readout_factor(core(gm2=gm2), readout)
+        assert factor == pytest.approx(1 + gm2 / GM * w0 * 10e3 * 30e-15 / 2, rel=1e-12)
+
+
+def test_readout_against_the_loop_fit():
+    # the loop's fit of bp/(2bs - ap) with eps bp left in the reference
+    from meas.acfit import fit
+    frequency = np.logspace(6, 8, 81)
+    s = 2j * math.pi * frequency
+    w0, k = GM / C, 1.0
+    readout = biquad.Readout(0.6e-6, 30e-15, 10e3, 0.2e-12)
+    eps = readout.load_r * (readout.conductance + s * readout.capacitance) / (1 + s * readout.load_r * readout.load_c)
+    denominator = s ** 2 + s * k * w0 + w0 ** 2
+    band = s * k * w0 / denominator
+    outputs = {"lp": w0 ** 2 / denominator, "bp": band, "hp": s ** 2 / denominator,
+               "bs": 1 - band - eps * band / 2, "ap": 1 - 2 * band}
+    fitted, _ = fit(frequency, outputs)
+    term = biquad.readout_factor(core(), readout) - 1
+    assert term == pytest.approx(0.0097, abs=0.001)
+    assert fitted / (w0 / (2 * math.pi)) - 1 == pytest.approx(term, rel=0.05)
+
+
+def test_readout_without_complex_pole_fails():
+    with pytest.raises(ValueError):
+        biquad.readout_factor(core(gm2=2.5 * GM), biquad.Readout(0.0, 30e-15, 10e3, 0.2e-12))
 
 
 # ============================================================================
@@ -201,6 +273,56 @@ def test_netlist_capacitances():
     assert rename(lead[0], {"c1top", "v1", "vdd"}, "vss").split()[1:5] == ["c1top", "vss", "v1", "vdd"]
 
 
+def node_core(text=None):
+    return read_subcircuit(text or (CASES / "model_nodes.spice").read_text(), "core", "case")
+
+
+def test_node_deck_splits_integrating_nodes():
+    from model.bench import node_deck
+    deck = node_deck(node_core()).splitlines()
+    devices = {line.split()[0]: line.split()[1:5] for line in deck if line.startswith("Xm")}
+    assert devices["Xm1"] == ["xota1_fa", "v1_gate", "xota1_s1", "vss"]
+    assert devices["Xm3"] == ["v2_drain", "vcp", "xota1_fb", "vdd"]
+    assert devices["Xm4"] == ["xota3_fb", "v2_gate", "xota3_s2", "vss"]
+    assert devices["Xm5"] == ["v1_drain", "vcn", "xota3_jo", "vss"]
+    assert devices["Xm6"] == ["c1top", "vzg", "v1", "vdd"]
+    assert "cw1 v1 vcmi 2.5e-15" in deck
+    assert "  alter vn_ap ac = -2" in deck
+    assert any(line.startswith('  echo "readout_code{$code}_ff') for line in deck)
+
+
+@pytest.mark.parametrize("change", [
+    ("Xm4 xota3_fb v2 ", "Xm4 xota3_fb vss "),
+    ("Xm5 v1 vcn", "Xm5 vss vcn"),
+    ("vcmi", "vx"),
+    ("Cw1 v1 vss 53f", "Xr1 v1 vss vss sky130_fd_pr__res_high_po w=1 l=1"),
+    (".subckt core vdd vss", ".subckt core vdd vss swap_x"),
+])
+def test_node_deck_needs_its_parts(change):
+    from model.bench import node_deck
+    text = (CASES / "model_nodes.spice").read_text().replace(*change)
+    with pytest.raises(ModelError):
+        node_deck(node_core(text))
+
+
+def test_node_figures_needed():
+    from model.bench import Model
+    nodes = read_figures("gates_v1_code16_ff = 39.0\ngates_v1_code32_ff = 39.1\n"
+                         "drains_v1_code16_ff = 18.9\ndrains_v1_code32_ff = 19.4\n", "log")
+    assert Model.devices(nodes, "v1", 5)(24) == pytest.approx(39.05 + 19.15)
+    with pytest.raises(ModelError):
+        Model.devices(nodes, "v2", 5)
+    del nodes["drains_v1_code32_ff"]
+    with pytest.raises(ModelError):
+        Model.devices(nodes, "v1", 5)
+
+
+def test_wiring_past_the_lead():
+    from model.bench import Model
+    core_netlist = read_subcircuit((CASES / "model_core.spice").read_text(), "core", "case")
+    assert Model.wiring_past_lead(core_netlist, "v1") == pytest.approx(53e-15)
+
+
 @pytest.mark.parametrize("text", [
     ".subckt core a b\nCw1 a b 3x\n.ends\n",
     ".subckt core a b\nCw1 a\n.ends\n",
@@ -241,6 +363,29 @@ def test_garbled_conditions_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ModelError):
         conditions(path)
+
+
+def test_pin_load_read():
+    from model.decks import pin_load
+    assert pin_load() == (pytest.approx(10e3), pytest.approx(0.2e-12))
+
+
+@pytest.mark.parametrize("change", [
+    ("rload_bs bs_t vcm 10k", "rload_bs bs_t vcm 20k"),
+    ("cload_ap ap_t vcm 0.2p", "cload_ap ap_t vcm 0.2x"),
+    ("rload_hp hp_t vcm 10k", "* no load"),
+    ("cload_bp bp_t vcm 0.2p", "cload_bp bp_t vcm"),
+])
+def test_garbled_pin_load_fails(tmp_path, change):
+    from model.decks import TESTBENCH, pin_load
+    text = TESTBENCH.read_text()
+    assert change[0] in text
+    path = tmp_path / "testbench.inc"
+    path.write_text(text.replace(*change))
+    with pytest.raises(ModelError):
+        pin_load(path)
+    with pytest.raises(ModelError):
+        pin_load(tmp_path / "none.inc")
 
 
 def test_missing_conditions_fail(tmp_path):
