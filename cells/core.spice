@@ -34,7 +34,7 @@ xcin iin vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 * ============================================================================
 * OTA reference
 * ============================================================================
-* vcm through a triode PMOS onto 48 MIM units; only gates load vcmi
+* vcm through a triode PMOS onto 48 MIM units, gates alone on vcmi
 xrref vcmi vss vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcref_0 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcref_1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2

@@ -185,7 +185,7 @@ def main():
     lines += ota_lines()
     lines.append(rule("OTA reference"))
     lines.append("* vcm through a triode PMOS onto "
-                 f"{REFERENCE_UNITS} MIM units; only gates load vcmi\n")
+                 f"{REFERENCE_UNITS} MIM units, gates alone on vcmi\n")
     lines.append(mos("xrref", "vcmi", "vss", "vcm", "vdd", "pfet_01v8_lvt", *REFERENCE_PMOS))
     lines += [f"xcref_{unit} vcmi vss sky130_fd_pr__cap_mim_m3_1 w={CAP_UNIT_UM:g} l={CAP_UNIT_UM:g}\n"
               for unit in range(REFERENCE_UNITS)]
