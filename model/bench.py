@@ -24,7 +24,10 @@ DRAWS            = 1000
 SEED             = 20261225
 CODES            = (0, 16, 32, 48, 63)
 LEAD_CODES       = (16, 32, 48)
-HALF_TIME        = 8 * 20e-9
+CLOCK            = 20e-9
+HALF_TIME        = 8 * CLOCK
+# cal_ctrl raises join one clock before it releases reset
+OVERLAP          = CLOCK
 SIGNAL_RMS       = 5e-6 / math.sqrt(2)
 F_TARGET         = 10e6
 WINDOW           = 0.04
@@ -32,6 +35,11 @@ WINDOW           = 0.04
 LEAD_NODES       = ("c1top", "c2top", "vzg")
 LEAD_KEEP        = {"vdd", "vss", "v1", "v2", "vcm", "vtail", "c1top", "c2top", "vzg"}
 COPY_NODES       = ("cp", "cpj", "cn", "cnj")
+PLUS_COPY        = ("cp", "cpj")
+MINUS_COPY       = ("cn", "cnj")
+# the copies that each capacitor carries in the first and second half
+RAMP_COPIES      = {"cr": (PLUS_COPY, MINUS_COPY), "cr2": (MINUS_COPY, PLUS_COPY)}
+OTHER            = {"cr": "cr2", "cr2": "cr"}
 REPLICA_NODES    = ("cr", "cr2") + COPY_NODES
 
 INTEGRATING      = ("v1", "v2")
@@ -282,6 +290,18 @@ def copy_tables(folder, base, mid_ramp):
     return tables, gain
 
 
+def switch_path(folder):
+    """On-resistance of a copy's join and steering switches against level."""
+    try:
+        voltage, values = read_wrdata(folder / "switch_path.dat", 1, False)
+    except MeasError as error:
+        raise ModelError(str(error)) from None
+    resistance = values[:, 0]
+    if np.any(resistance <= 0.0):
+        raise ModelError("switch deck: a path resistance is not positive")
+    return voltage, resistance
+
+
 def copy_at(tables, gain, code):
     """Copy currents at a trial code, blended from the two measured codes around it."""
     codes = sorted(tables)
@@ -301,7 +321,7 @@ def copy_at(tables, gain, code):
 # ============================================================================
 
 class Model:
-    def __init__(self, ota, lead, nodes, tables, gain, core_netlist, base, levels, load):
+    def __init__(self, ota, lead, nodes, tables, gain, core_netlist, base, levels, load, switch, path):
         source = "ota deck"
         self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
         self.gm3 = code_table(ota, r"gm3_code(\d+)_us", base, source)
@@ -333,6 +353,15 @@ class Model:
         self.wire_v2 = self.wiring_past_lead(core_netlist, "v2")
         self.c_rise = self.replica_capacitance(lead, core_netlist, "cr")
         self.c_fall = self.replica_capacitance(lead, core_netlist, "cr2")
+        self.c_rise_once = self.replica_capacitance(lead, core_netlist, "cr", opposed=False)
+        self.c_fall_once = self.replica_capacitance(lead, core_netlist, "cr2", opposed=False)
+        self.node_rise = self.jump_capacitance(lead, core_netlist, "cr")
+        self.node_fall = self.jump_capacitance(lead, core_netlist, "cr2")
+
+        source = "switch deck"
+        self.reset_rise = need(switch, "reset_rise_ohm", source)
+        self.reset_fall = need(switch, "reset_fall_ohm", source)
+        self.path = path
 
         self.tables, self.gain = tables, gain
         self.vrst, self.vthr = levels["vrst"], levels["vthr"]
@@ -352,12 +381,60 @@ class Model:
                    if node in (first, second) and not {first, second} & lead_nodes)
 
     @staticmethod
-    def replica_capacitance(lead, core_netlist, top):
-        # each copy's output nodes ride on the capacitor for one half
-        def node(name):
-            return core_netlist.wiring_capacitance(name) + need(lead, f"devices_{name}_ff", "lead deck") * 1e-15
-        copies = sum(node(name) for name in COPY_NODES) / 2
-        return need(lead, f"mim_{top}_ff", "lead deck") * 1e-15 + node(top) + copies
+    def node_devices(lead, name):
+        return need(lead, f"devices_{name}_ff", "lead deck") * 1e-15
+
+    @staticmethod
+    def moving_wiring(core_netlist, group, against):
+        """Wiring of a group of nodes that move together. Couplings inside the
+        group carry no current, and a coupling to a node that moves the other
+        way at the same rate carries twice its static current."""
+        total = 0.0
+        for first, second, value in core_netlist.wiring:
+            if (first in group) == (second in group):
+                continue
+            other = second if first in group else first
+            total += value * (2 if other in against else 1)
+        return total
+
+    @classmethod
+    def replica_capacitance(cls, lead, core_netlist, top, opposed=True):
+        """Cr or Cr2 with the copy it carries, averaged over the two halves.
+
+        The other capacitor and its copy fall while this one rises, so the
+        couplings between the two sides (mostly cp to cn) count twice. With
+        opposed=False every coupling counts once, as a static node sees it.
+        """
+        if not opposed:
+            def node(name):
+                return core_netlist.wiring_capacitance(name) + cls.node_devices(lead, name)
+            copies = sum(node(name) for name in COPY_NODES) / 2
+            return need(lead, f"mim_{top}_ff", "lead deck") * 1e-15 + node(top) + copies
+        halves = []
+        for copy, other_copy in zip(RAMP_COPIES[top], RAMP_COPIES[OTHER[top]]):
+            group = {top, *copy}
+            against = {OTHER[top], *other_copy}
+            halves.append(cls.moving_wiring(core_netlist, group, against)
+                          + sum(cls.node_devices(lead, name) for name in copy))
+        return need(lead, f"mim_{top}_ff", "lead deck") * 1e-15 + cls.node_devices(lead, top) + sum(halves) / 2
+
+    @classmethod
+    def jump_capacitance(cls, lead, core_netlist, top):
+        """Copy nodes that join a capacitor at the swap, as that capacitor sees them.
+
+        Couplings to the capacitor they join carry no charge, and those to the
+        other copy, which moves the opposite way, carry twice.
+        """
+        arriving = RAMP_COPIES[top][1]
+        leaving = RAMP_COPIES[top][0]
+        total = 0.0
+        for first, second, value in core_netlist.wiring:
+            if (first in arriving) == (second in arriving):
+                continue
+            other = second if first in arriving else first
+            if other != top:
+                total += value * (2 if other in leaving else 1)
+        return total + sum(cls.node_devices(lead, name) for name in arriving)
 
     def core(self, point, devices=True, pickups=True):
         branch1, branch2 = self.branch1(point) * 1e-15, self.branch2(point) * 1e-15
@@ -391,11 +468,23 @@ class Model:
         """f0 as the loop's fit reads it at the bench's loaded pins."""
         return biquad.f0(core) * biquad.readout_factor(core, self.readout(point))
 
-    def replica_at(self, code):
+    def replica_at(self, code, opposed=True, start=True, path=True, jump=True):
+        """The replica at a trial code; the flags drop one term each for its size."""
         voltage, up, down = copy_at(self.tables, self.gain, code)
         # the replica OTAs are twins of OTA1, so OTA1's delay is the copies' lag
         lag = self.tau1(code) * 1e-9
-        return replica.Replica(voltage, up, down, self.c_rise, self.c_fall, HALF_TIME, self.vrst, self.vthr, lag)
+        c_rise, c_fall = (self.c_rise, self.c_fall) if opposed else (self.c_rise_once, self.c_fall_once)
+        return replica.Replica(
+            voltage, up, down, c_rise, c_fall, HALF_TIME, self.vrst, self.vthr, lag,
+            path_voltage=self.path[0] if path else None, path_resistance=self.path[1] if path else None,
+            reset_rise=self.reset_rise if start else 0.0, reset_fall=self.reset_fall if start else 0.0,
+            overlap=OVERLAP, node_rise=self.node_rise if jump else 0.0, node_fall=self.node_fall if jump else 0.0)
+
+    def replica_terms(self, code):
+        """Each term's share of the decision at a code (V)."""
+        full = replica.excess(self.replica_at(code))
+        return {name: full - replica.excess(self.replica_at(code, **{name: False}))
+                for name in ("opposed", "start", "path", "jump")}
 
     def decision_terms(self, code):
         if code not in self.linear:
@@ -466,6 +555,9 @@ def main():
     pair, pair_folder = runner.run("pair", body("benches/model/pair.sp"))
     need(pair, "pair_done", "pair deck")
     tables, gain = copy_tables(pair_folder, base, levels["vmid"])
+    switch, switch_folder = runner.run("switch", body("benches/model/switch.sp"))
+    need(switch, "switch_done", "switch deck")
+    path = switch_path(switch_folder)
     lead, _ = runner.run("lead", lead_deck(core_netlist))
     nodes, _ = runner.run("nodes", node_deck(core_netlist))
     spread, _ = runner.run("spread_gm", body("benches/model/spread_gm.sp"), mismatch=True)
@@ -473,7 +565,7 @@ def main():
     spread.update(offsets)
 
     # calibration and filter
-    model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels, pin_load())
+    model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels, pin_load(), switch, path)
     code = model.calibrate()
     point = search.running_point(code)
     core = model.core(point)
@@ -514,6 +606,19 @@ def main():
     print(f"c2_devices_ff = {model.devices_v2(point):.6g}")
     print(f"pickup_v1 = {core.pickup1:.6g}")
     print(f"pickup_v2 = {core.pickup2:.6g}")
+    terms = model.replica_terms(code)
+    print(f"decision_mv = {replica.excess(model.replica_at(code)) * 1e3:.6g}")
+    print(f"c_rise_ff = {model.c_rise * 1e15:.6g}")
+    print(f"c_rise_opposed_ff = {(model.c_rise - model.c_rise_once) * 1e15:.6g}")
+    print(f"c_fall_opposed_ff = {(model.c_fall - model.c_fall_once) * 1e15:.6g}")
+    print(f"decision_opposed_mv = {terms['opposed'] * 1e3:.6g}")
+    print(f"reset_rise_ohm = {model.reset_rise:.6g}")
+    print(f"reset_fall_ohm = {model.reset_fall:.6g}")
+    print(f"decision_start_mv = {terms['start'] * 1e3:.6g}")
+    print(f"decision_path_mv = {terms['path'] * 1e3:.6g}")
+    print(f"jump_rise_ff = {model.node_rise * 1e15:.6g}")
+    print(f"jump_fall_ff = {model.node_fall * 1e15:.6g}")
+    print(f"decision_jump_mv = {terms['jump'] * 1e3:.6g}")
     print(f"f0_spread_3sigma_pct = {spread_3sigma:.6g}")
     print(f"f0_within_4pct_pct = {within:.6g}")
     print(f"f0_draw_min_mhz = {results[:, 1].min() / 1e6:.6g}")

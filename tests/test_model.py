@@ -228,6 +228,47 @@ def test_ramp_off_table_fails():
         replica.end_levels(flat_replica(20e-6))
 
 
+def test_start_levels_through_reset_switches():
+    # 3 uA through 2 kohm settles 6 mV off each reference, with RC = 3.2 ns
+    # against a 20 ns overlap
+    start = flat_replica(3e-6)
+    start.reset_rise = start.reset_fall = 2e3
+    start.overlap = 20e-9
+    settled = 6e-3 * (1 - math.exp(-20e-9 / 3.2e-9))
+    rise, fall = replica.end_levels(start)
+    ramp = 3e-6 * 320e-9 / 1.6e-12
+    assert rise == pytest.approx(0.6 + settled + ramp, rel=1e-9)
+    assert fall == pytest.approx(1.2 - settled - ramp, rel=1e-9)
+
+
+def test_copy_read_past_its_switches():
+    # a copy with 0.1 uS/uA of output conductance, 4 uA at 0.9 V, behind 10 kohm
+    voltage = np.linspace(0.3, 1.5, 13)
+    up = 4e-6 * (1 - 0.1 * (voltage - 0.9))
+    path = flat_replica(3e-6)
+    path.current_up = up
+    path.path_voltage = voltage
+    path.path_resistance = np.full(13, 1e4)
+    assert replica.copy_level(path, 0.9, up, 1.0) == pytest.approx(0.94, rel=1e-9)
+    assert replica.copy_current(path, 0.9, up, 1.0) == pytest.approx(4e-6 * (1 - 0.1 * 0.04), rel=1e-9)
+    # a sinking copy sits below its capacitor
+    assert replica.copy_level(path, 0.9, -up, 1.0) == pytest.approx(0.86, rel=1e-9)
+
+
+def test_copy_nodes_jump_at_the_swap():
+    # Cr at 0.9 V and Cr2 at 1.0 V at the swap: the copy that joins Cr falls
+    # 0.1 V and gives 50 fF x 0.1 V to it, the one that joins Cr2 rises and
+    # takes as much from Cr2
+    jump = flat_replica(3e-6)
+    jump.vthr = 1.3
+    jump.node_rise = jump.node_fall = 50e-15
+    rise, fall = replica.end_levels(jump)
+    ramp = 3e-6 * 320e-9 / 1.6e-12
+    step = 50e-15 * 0.1 / 1.6e-12
+    assert rise == pytest.approx(0.6 + ramp + step, rel=1e-9)
+    assert fall == pytest.approx(1.3 - ramp - step, rel=1e-9)
+
+
 # ============================================================================
 # Block figures
 # ============================================================================
@@ -315,6 +356,58 @@ def test_node_figures_needed():
     del nodes["drains_v1_code32_ff"]
     with pytest.raises(ModelError):
         Model.devices(nodes, "v1", 5)
+
+
+def replica_core():
+    return read_subcircuit(".subckt core cr cr2 cp cpj cn cnj vss\n"
+                           "Cw1 cr vss 100f\nCw2 cr cr2 4f\nCw3 cp cn 10f\nCw4 cr cpj 2f\n"
+                           "Cw5 cp vss 6f\nCw6 cn vss 6f\n.ends\n", "core", "case")
+
+
+REPLICA_LEAD = {"mim_cr_ff": 1000.0, "mim_cr2_ff": 1000.0, **{f"devices_{name}_ff": 1.0
+                for name in ("cr", "cr2", "cp", "cpj", "cn", "cnj")}}
+
+
+def test_replica_capacitance_with_opposed_couplings():
+    from model.bench import Model
+    netlist = replica_core()
+    # once: MIM, cr's devices and wiring (106 fF), half of the copies' wiring
+    # and devices ((16 + 2 + 16) / 2 + 2)
+    once = Model.replica_capacitance(REPLICA_LEAD, netlist, "cr", opposed=False) * 1e15
+    assert once == pytest.approx(1000 + 1 + 106 + 17 + 2)
+    # moving: cr-cr2 and cp-cn twice in both halves, cr-cpj inside the first
+    # half's group and against it in the second
+    halves = ((100 + 8 + 20 + 6 + 2) + (100 + 8 + 20 + 4 + 6 + 2)) / 2
+    assert Model.replica_capacitance(REPLICA_LEAD, netlist, "cr") * 1e15 == pytest.approx(1000 + 1 + halves)
+
+
+def test_jump_capacitance():
+    from model.bench import Model
+    # cn and cnj join Cr: cn-cp twice, cn-vss once, devices of cn and cnj
+    assert Model.jump_capacitance(REPLICA_LEAD, replica_core(), "cr") * 1e15 == pytest.approx(20 + 6 + 2)
+
+
+def test_replica_figures_needed():
+    from model.bench import Model
+    lead = dict(REPLICA_LEAD)
+    del lead["devices_cnj_ff"]
+    with pytest.raises(ModelError):
+        Model.replica_capacitance(lead, replica_core(), "cr")
+    with pytest.raises(ModelError):
+        Model.jump_capacitance(lead, replica_core(), "cr")
+
+
+@pytest.mark.parametrize("text", [
+    "", " 3.0e-01 2.0e+03\n 3.25e-01\n", " 3.0e-01 2.0e+03\n 3.25e-01 -1.0e+02\n",
+])
+def test_switch_path_read(tmp_path, text):
+    from model.bench import switch_path
+    (tmp_path / "switch_path.dat").write_text(" 3.0e-01 2.0e+03\n 3.25e-01 2.1e+03\n")
+    voltage, resistance = switch_path(tmp_path)
+    assert list(voltage) == [0.3, 0.325] and list(resistance) == [2e3, 2.1e3]
+    (tmp_path / "switch_path.dat").write_text(text)
+    with pytest.raises(ModelError):
+        switch_path(tmp_path)
 
 
 def test_wiring_past_the_lead():
