@@ -347,6 +347,9 @@ Its inputs are the following, each from a deck run at the same corner:
 * the wiring capacitance of v1, v2, Cr, Cr2 and the copy nodes, read from the
   extracted netlist, less the couplings of v1 and v2 to the lead's nodes,
   which the lead deck counts,
+* the on-resistance of the replica's reset switches through their pins at
+  vrst and vthr, and of the join and steering switches in series against
+  level (benches/model/switch.sp),
 * the load on the pins, read from the testbench include,
 * the gm spread of 16 matched and 8 fast cells and the offset spread of 12
   comparators under the kit's mismatch (benches/model/spread_gm.sp and
@@ -376,11 +379,20 @@ and the model's f0 is this reading::
     f0 read = f0 · (1 + k·Im ε(s0)/√(4 − k²))
 
 The replica's two ramps are integrated through the copy tables with their
-capacitances, and the comparator judges their sum. The copies reach their new
-capacitor at the swap still carrying the old sign, so the second half of each
-ramp is shortened by twice the replica OTA's delay, taken as OTA1's effective
-delay at the trial code (the replica bench measures this lag as swap_lag_pct,
-1.45% of the ramp at tt). Each of 1000 draws (seed 20261225) gives the replica
+capacitances, and the comparator judges their sum. While Cr rises, Cr2 and
+the copy on it fall at the same rate, so the wiring couplings between the two
+sides count twice in each capacitance and those inside one side not at all.
+Each ramp starts where the copy's current through the reset switch leaves it
+in the clock where reset and join overlap, settled with the switch's R·C. Each
+copy's table is read at its own output level, which lies I·R away from its
+capacitor across the join and steering switches. At the swap the copy nodes
+move from one capacitor's level to the other's, and that charge is taken from
+the capacitor that they join. The copies also reach their new capacitor still
+carrying the old sign, so the second half of each ramp is shortened by twice
+the replica OTA's delay, taken as OTA1's effective delay at the trial code
+(the replica bench measures this lag as swap_lag_pct, 1.45% of the ramp at
+tt). The model bench prints each of these terms as its share of the decision
+at the model's code. Each of 1000 draws (seed 20261225) gives the replica
 copies, OTA1 and OTA3 a gm error and the comparator an offset, runs the
 six-trial search, and takes f0 at the code reached plus the half-LSB leg. The
 model also prints the exact root of the delayed denominator, which the
@@ -395,10 +407,11 @@ before the node deck and the pins' reading were taken into the model.
 In that run the model agreed with the loop within 2% at every corner, with the
 least margin at tt (+1.17%), and its own calibrated f0 was 9.63 to 10.22 MHz.
 On this revision the model bench (five corners, 26 December) reads f0 within
-0.43% of the loop at the loop's code at every corner. It reaches the loop's
-code at tt and ff_cold and one code below it at ss_cold, ss_hot and ff_hot, so
-model_agreement is missed at ff_hot (−2.81%) and model_f0 at ss_cold and
-ss_hot (9.556 and 9.584 MHz). The note on the model's agreement gives that run
+0.43% of the loop at the loop's code at every corner. With the replica's
+switches and opposed couplings in its ramps it reaches the loop's code at tt,
+ss_cold and ff_cold and one code below it at ss_hot and ff_hot, so
+model_agreement is missed at ff_hot (−2.81%) and model_f0 at ss_hot
+(9.584 MHz). The note on the model's agreement gives that run
 and the replica's reading near the thresholds. In the CI run, over 1000 draws,
 the model's three-sigma f0 spread was 0.56 to 4.0%, and the share of draws
 within ±4% was 100% at tt and ff_hot, 66% at ss_cold, 83% at ss_hot and 69% at

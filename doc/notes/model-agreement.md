@@ -55,3 +55,26 @@ The model bench at the five corners gave the following (`signoff sim signoff/lla
 The exact root is the core's pole, without the pins' reading. model_agreement holds at four corners and is missed at ff_hot, and model_f0 holds at tt and the ff corners and is missed at ss_cold (9.556 MHz) and ss_hot (9.584 MHz). Each miss comes from the model's code, one below the loop's, where a code step is 1.1 to 1.4% of f0 at the ss corners and 2.6% at ff_hot.
 
 The model's replica reads 9.7 to 12.5 mV above a scratch run of the replica bench's trial on the extracted core at ss_cold, ss_hot, ff_cold and ff_hot, and 0.1 to 2.1 mV above it at tt (at the codes next to each threshold, dV of 31.6 mV). At ss_hot and ff_hot that trial itself reads +0.48 and +0.44 mV at the loop's code, which drops the bit, so the loop's code at those corners rests on less than 1 mV of its decision. The trial's ramps also start 3 to 12 mV above vrst and 16 to 29 mV below vthr, because the copies' current flows through the reset switches in the clock where reset and join overlap, and each ramp loses 7 to 14 ns at the swap against the 3.6 to 4.6 ns that the model takes from OTA1's delay. Taken into the model's ramps, these two alone moved its decision further from the trial's at five of seven points, so they were not taken in.
+
+## With the replica's switches in the ramps
+
+The replica nodes of one loop run per corner (the loop deck with v(xdut.xcore.cr), cr2, the copy nodes and the control lines saved, 26 December) showed four terms that the model's ramps missed. Each is now in the model, measured from the extracted netlist, the lead deck or the new switch deck, and printed by the model bench as its share of the decision at the model's code (decision_*_mv):
+
+| Term | Measured by | Share of the decision |
+|---|---|---|
+| Couplings between the rising and the falling side count twice and those inside one side not at all, 19 to 21 fF more on each capacitor, mostly cp to cn | extracted netlist | -9.8 to -12.9 mV |
+| Start levels left by the copies' current through the reset switches in the clock where reset and join overlap (0.9 to 2.6 kohm at vrst, 4.5 to 10.3 kohm at vthr), within 1.3 mV of the loop's except in the first trial at ss_cold | switch deck | +15.1 to +31.3 mV |
+| Copies read at their output level, 8 to 97 mV in the loop from the capacitor across the join and steering switches | switch deck, pair deck | -2.4 to -28.3 mV |
+| Charge of the copy nodes (85 to 96 fF) as they move between the two capacitors' levels at the swap | extracted netlist, lead deck | -3.4 to -26.0 mV |
+
+At the codes next to each threshold the model's decision now lies +0.1 to +1.2 mV from the loop's at ss_cold and +6.5 to +12.2 mV above it at the other corners. The model bench at the five corners (`signoff sim signoff/llanotune.toml model --corner C --samples 0 -j 1`, 26 December) gave:
+
+| Corner | Model code, f0 | Loop code, f0 | f0_error_signed_pct |
+|---|---|---|---|
+| tt | 27, 9.729 MHz | 27, 9.768 MHz | -0.40 |
+| ss_cold | 41, 9.688 MHz | 41, 9.724 MHz | -0.37 |
+| ss_hot | 41, 9.584 MHz | 42, 9.710 MHz | -1.30 |
+| ff_cold | 19, 10.176 MHz | 19, 10.219 MHz | -0.43 |
+| ff_hot | 18, 9.927 MHz | 19, 10.214 MHz | -2.81 |
+
+model_agreement is missed at ff_hot and model_f0 at ss_hot. The loop's ramps still lose 7 to 14 ns each at the swap, by estimate 2 to 4 ns more than the model's twice OTA1's delay and its copy-node charge. A scratch deck of one replica OTA (schematic) behind the input swap with its output held gave a lag 0.1 to 0.2 ns above OTA1's delay, so the rest was not traced. At ss_hot and ff_hot the loop keeps the bit at margins of +1.29 and -1.15 mV (+1.77 and +0.51 mV on the sampled inputs), while it drops it at +4.60 mV at tt. The comparator therefore decides at a few mV above zero in the loop's sampled arrangement, which the model, with no nominal offset, does not hold.
