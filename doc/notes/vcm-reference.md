@@ -34,4 +34,18 @@ dV was then re-centred. The code thresholds in the loop bench gave:
 | 31.8 | | | 41, 9.605 | | |
 | 32.0 | 27, 9.768 | 40, 9.592 | 40, 9.497 | 19, 10.22 | 18, 9.941 |
 
-Each cell gives the code and f0 in MHz. ff_cold leaves code 20 between 31.3 and 31.45 mV, and ss_hot leaves code 42 between 31.6 and 31.8 mV, so dV is 31.6 mV. A code step is about 3% of f0 at the ff corners and about 1.1% at the ss corners.
+Each cell gives the code and f0 in MHz (loop bench by `signoff sim` at each corner, 26 December, extracted core with lead2 at 18 um; the 31.3 mV row still had the loads' 0.2 pF returned to ground). ff_cold leaves code 20 between 31.3 and 31.45 mV, and ss_hot leaves code 42 between 31.6 and 31.8 mV, so dV is 31.6 mV. A code step is about 3% of f0 at the ff corners and about 1.1% at the ss corners. A flip at ss_hot to code 41 still gives 9.605 MHz, while one at ff_cold to code 20 gives 10.51 MHz, so dV sits on the ss_hot side of the window. The loop keeps code 42 at ss_hot on a decision 1.3 mV from its threshold (note on the model's agreement).
+
+## Result
+
+With dV of 31.6 mV the loop bench at the five corners gives the same code with vcm through 1 mohm, 100 ohm and 300 ohm, and the following f0 (same runs, and `--at rs_vcm=300`):
+
+| Corner | Code | f0, 1 mohm (MHz) | f0, 100 ohm | f0, 300 ohm | Q, 100 ohm |
+|---|---|---|---|---|---|
+| tt | 27 | 9.776 | 9.768 | 9.752 | 0.983 |
+| ss_cold | 41 | 9.731 | 9.724 | 9.710 | 0.946 |
+| ss_hot | 42 | 9.718 | 9.710 | 9.694 | 0.962 |
+| ff_cold | 19 | 10.228 | 10.219 | 10.202 | 1.015 |
+| ff_hot | 19 | 10.221 | 10.214 | 10.200 | 1.060 |
+
+Before the change, 300 ohm left no fitted pair at any corner. The model's agreement with the loop had rested on the same coupling, because the model never held it; the note on the model's agreement gives the terms that were added to the model afterwards and the two corners where its search still ends one code below the loop's.
