@@ -159,8 +159,10 @@ Frequency        |zin| (kΩ)   Phase (deg)
 The table below gives every row at every corner, with its limit, its smallest
 margin over the corners and samples (negative where missed), and the source of
 its figures. It is typed out by tools/datasheet_tables.py from the CI run of
-commit 0e3000e (``bash .ci/run`` on a clean clone with an empty HOME, 26
-December 2026, exit 0, SIGNOFF OPEN for both configurations with every planted fault caught, 36.0 minutes of wall time and 205 minutes of CPU time on 8 cores). The comparator's offset is
+commit 194a2fd (``bash .ci/run`` on a clean clone with an empty HOME, 26
+December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN
+for signoff/llanotune.toml with every planted fault caught, 51.0 minutes of
+wall time and 359 minutes of CPU time on 8 cores). The comparator's offset is
 the sigma of 30 samples at tt. Extracted means the drawn core extracted with capacitance only,
 its parallel fingers merged with their count kept, with the DAC, comparator,
 logic interface and kit cells as schematics. Schematic means a block bench on
@@ -183,24 +185,29 @@ loop bench measures 3.29 µs from release to cal_done at every corner.
 
 The following table gives the codes that the calibration reaches and the
 fitted pole frequency and Q after it, with the pole frequency at code 32 before
-it, from the loop bench of the CI run of commit 0e3000e (extracted core, no
+it, from the loop bench of the CI run of commit 194a2fd (extracted core, no
 mismatch).
 
 .. include:: results_calibration.rst
 
+The code sets f0 for the supply and temperature at the reset. Held at its
+code, f0 moves when the temperature or the supply moves afterwards: at code
+32 it is 1.1% lower at ss_cold than at ss_hot, and 2.9% higher at ff_cold than
+at ff_hot (table above, each pair at one supply). A code found at ss_hot
+(9.71 MHz) would therefore give about 9.6 MHz at −40 °C, at the edge of the
+±4% window, and a move of the supply adds to this, so the chip is reset after
+such a change.
+
 Before calibration the code is 32. Across the corners the pole frequency at
-code 32 spreads over 8.65 to 14.23 MHz (a ratio of 1.65), and after
-calibration over 9.63 to 10.21 MHz (6.0%). With mismatch, six samples at each
-corner gave 9.44 to 10.47 MHz on the 28 samples that the bench could read,
-8 of them below 9.6 MHz (at the ss corners) and one above 10.4 MHz (ff_cold)
-(results table, row f0_calibrated). The other two, sample 6 at ff_cold and at
-ff_hot, have a calibrated fit (10.34 and 9.99 MHz, read from their AC files),
-but their fit at code 32 before calibration finds a root within three times
-the pair near 14.4 MHz, and the loop bench's post then prints no figure at
-all. The span of the DAC (gm at codes 0 and 63 against code 32) is
-in the results table. A code step is 2 to 3% of f0 at the fast corners, where
-the code reached is lowest, so half a step is the largest systematic term of
-the f0 budget.
+code 32 spreads over 8.45 to 13.62 MHz (a ratio of 1.61), and after
+calibration over 9.71 to 10.22 MHz (5.2%). With mismatch, six samples at each
+corner gave 9.53 to 10.27 MHz on all 30 samples, 2 of them below 9.6 MHz
+(sample 2 at ss_cold and sample 4 at ss_hot) (results table, row
+f0_calibrated). With vcm from 1 mΩ in place of 100 Ω the calibration reaches
+the same code at every corner (rows f0_vcm_stiff and q_vcm_stiff). The span of
+the DAC (gm at codes 0 and 63 against code 32) is in the results table. A code
+step is 2 to 3% of f0 at the fast corners, where the code reached is lowest,
+so half a step is the largest systematic term of the f0 budget.
 
 6 Filter responses
 ==================
@@ -255,18 +262,22 @@ not in these figures.
    from the noise bench on the extracted core (runs of tools/plot_noise.py
    named in plots/noise.txt).
 
-The input-referred noise integrated from 1 kHz to 20 MHz is 67.9 nA at tt,
-83.9 nA at ss_hot and 52.7 nA at ff_cold (noise bench of the CI run named in
-section 4, from its dr_db), against 98.6, 124.6 and 74.5 nA with the class-A
-lp and hp taps of the previous revision. The dynamic range is the 3.54 µA rms
+The input-referred noise integrated from 1 kHz to 20 MHz is 68.6 nA at tt,
+84.6 nA at ss_hot and 53.3 nA at ff_cold (noise bench of the CI run named in
+section 4, from its dr_db), against 67.9, 83.9 and 52.7 nA before the OTAs
+took vcmi and 98.6, 124.6 and 74.5 nA with the class-A lp and hp taps of an
+earlier revision. The PMOS that feeds vcmi adds 0.85 nA at tt (its entry in
+the .noise table, budget document section 7). The dynamic range is the 3.54 µA rms
 input over it. ngspice integrates each frequency step with the gain at its
 upper end, so its total runs about 9% above the integral of its own density
 where the gain falls, and the dynamic range reads about 0.7 dB low.
 
 The following table gives the shares of the integrated input noise power by
-block at tt (noise bench of the same run; each device of the extracted core
-assigned to its block by the nets of its line in the reduced netlist).
-Flicker noise is 29.8% of the total.
+block at tt in the noise bench of the CI run of commit 0e3000e, before the
+OTAs took vcmi, with each device of the extracted core assigned to its block
+by the nets of its line in the reduced netlist. The shares were not computed
+again on this revision. Flicker noise is 30.0% of the total at tt in the CI
+run named in section 4, against 29.8% in that run.
 
 ==============================================  =====
 Block                                           Share
@@ -284,15 +295,15 @@ DAC, leads and the rest                         1.5%
 Six nfet_01v8 mirror devices of the fast cells (W = 2, L = 0.5 um) carry 39%
 of the noise power, 28 points of it flicker. The lp cell weighs most among the
 matched cells, because its noise reaches lp without the filter's gain in
-front of it. The dynamic-range row is missed by 7.5 to 11.5 dB; the budget
+front of it. The dynamic-range row is missed by 7.6 to 11.6 dB; the budget
 document gives the floor of the balanced topology (40.3 dB at ss_hot), and the
 attempts are in the notes on attempts 1 to 5 and on the dynamic range.
 
 8 Linearity
 ===========
 
-The THD row of the specification (1 MHz, 5 µA peak) reads 0.24% at tt, 0.22%
-at ss_cold, 0.13% at ss_hot, 0.65% at ff_cold and 0.27% at ff_hot in the CI
+The THD row of the specification (1 MHz, 5 µA peak) reads 0.22% at tt, 0.21%
+at ss_cold, 0.14% at ss_hot, 0.58% at ff_cold and 0.24% at ff_hot in the CI
 run named in section 4, with lp and hp from balanced twins of OTA3.
 
 The following table is the record of THD (harmonics 2 to 10) against the
@@ -390,8 +401,9 @@ move from one capacitor's level to the other's, and that charge is taken from
 the capacitor that they join. The copies also reach their new capacitor still
 carrying the old sign, so the second half of each ramp is shortened by twice
 the replica OTA's delay, taken as OTA1's effective delay at the trial code
-(the replica bench measures this lag as swap_lag_pct, 1.45% of the ramp at
-tt). The model bench prints each of these terms as its share of the decision
+(the replica bench measures the lengthening that a one-clock dump at the swap
+gives the ramps as swap_lag_pct, 1.91 to 3.82% over the corners in the CI run
+named in section 4). The model bench prints each of these terms as its share of the decision
 at the model's code. Each of 1000 draws (seed 20261225) gives the replica
 copies, OTA1 and OTA3 a gm error and the comparator an offset, runs the
 six-trial search, and takes f0 at the code reached plus the half-LSB leg. The
@@ -399,24 +411,23 @@ model also prints the exact root of the delayed denominator, which the
 first-order formulas expand.
 
 The following table gives the model against the transistors at each corner
-in the CI run of commit 0e3000e (model bench), before the OTAs took vcmi and
-before the node deck and the pins' reading were taken into the model.
+in the CI run named in section 4 (model bench).
 
 .. include:: results_model.rst
 
-In that run the model agreed with the loop within 2% at every corner, with the
-least margin at tt (+1.17%), and its own calibrated f0 was 9.63 to 10.22 MHz.
-On this revision the model bench (five corners, 26 December) reads f0 within
-0.43% of the loop at the loop's code at every corner. With the replica's
-switches and opposed couplings in its ramps it reaches the loop's code at tt,
-ss_cold and ff_cold and one code below it at ss_hot and ff_hot, so
-model_agreement is missed at ff_hot (−2.81%) and model_f0 at ss_hot
-(9.584 MHz). The note on the model's agreement gives that run
-and the replica's reading near the thresholds. In the CI run, over 1000 draws,
-the model's three-sigma f0 spread was 0.56 to 4.0%, and the share of draws
-within ±4% was 100% at tt and ff_hot, 66% at ss_cold, 83% at ss_hot and 69% at
-ff_cold. The attempts on the model's agreement are in the notes on the model's
-agreement and on its swap lag.
+The model reads f0 within 0.43% of the loop at the loop's code at every
+corner. Its replica search reaches the loop's code at tt, ss_cold and ff_cold
+and one code below it at ss_hot and ff_hot, so model_agreement is missed at
+ff_hot (−2.81%) and model_f0 at ss_hot (9.584 MHz). At both corners the loop
+keeps its code on a decision within 2 mV of its threshold, while the model's
+replica reads 6.5 to 12.2 mV above the loop's near the thresholds. Over 1000
+draws the model's three-sigma f0 spread is 0.56 to 1.43%, and the share of
+draws within ±4% is 100% at tt and the ff corners, 94.7% at ss_cold and
+17.2% at ss_hot, where the model's code sits one below the loop's. Before the
+OTAs took vcmi the model agreed with the loop within 2% at every corner (CI
+run of commit 0e3000e), because the loop then carried the coupling through
+the vcm source, which the model never held. The attempts on the model's
+agreement are in the notes on the model's agreement and on its swap lag.
 
 10 Logic and flow
 =================
@@ -432,7 +443,7 @@ setup slack (slow corner) and hold slack (fast corner) are the rows
 flow_violations, flow_setup_slack and flow_hold_slack of the results table.
 The routed block holds 169 standard cells, 25 of them flip-flops (final
 metrics of the flow in the CI run of commit bca80bd, with the same logic). Hold at the fast corner is the
-thin side, 0.125 ns in the CI run of commit 0e3000e against the 0.1 ns margin
+thin side, 0.125 ns in the CI run named in section 4 against the 0.1 ns margin
 to which the flow repairs it.
 
 11 Layout
@@ -443,14 +454,15 @@ layout/core.py in gdstk from its netlist. Input pairs are common-centroid,
 mirror diodes and their legs are interdigitated with dummies, and C1, C2, Cr
 and Cr2 are columns of one array of equal MIM units, with the replica's columns
 beside the core's. The drawn core passes DRC with zero errors and matches its
-schematic in LVS, and its area is 89,406 µm² (signoff/core.toml in the CI run
-of commit 0e3000e), against 77,179 µm² with the class-A taps.
+schematic in LVS, and its area is 89,808 µm² (signoff/core.toml in the CI run
+named in section 4), against 89,406 µm² before the 48 units of vcmi were
+placed in the passive bay and 77,179 µm² with the class-A taps.
 
 .. figure:: layout-core.png
    :width: 80%
 
-   The drawn core of this revision, with the lp and hp twins in the lower
-   tier (layout/picture.py run on build/layout/core.gds with $PYTHON_EXE,
+   The drawn core of this revision, with the lp and hp twins and the vcmi
+   array in the lower tier (layout/picture.py run on build/layout/core.gds with $PYTHON_EXE,
    since ``make picture`` calls an undefined variable).
 
 12 Rows still open

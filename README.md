@@ -23,32 +23,33 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the calibration, the filter responses, noise, linearity, the model, the logic's flow and the layout. The following table sums up the figures of the CI run of commit 0e3000e (`bash .ci/run` on a clean clone with an empty HOME, 26 December 2026, exit 0, SIGNOFF OPEN for both configurations with every planted fault caught, 36.0 minutes of wall time and 205 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes under doc/notes.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the calibration, the filter responses, noise, linearity, the model, the logic's flow and the layout. The following table sums up the figures of the CI run of commit 194a2fd (`bash .ci/run` on a clean clone with an empty HOME, 26 December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/llanotune.toml with every planted fault caught, 51.0 minutes of wall time and 359 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
-| f0 after calibration, tt | 9.6 to 10.4 MHz | 9.84 MHz (code 26) | extracted core, loop |
-| f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.63 (ss_hot) to 10.21 MHz (ff_cold) | extracted core, loop |
-| f0 after calibration, 30 mismatch samples | 9.6 to 10.4 MHz | 9.44 to 10.47 MHz, 9 outside; no bench value on 2, whose uncalibrated fit fails (missed) | extracted core, loop |
-| f0 at code 32 before calibration | reported | 8.65 (ss_cold) to 14.23 MHz (ff_cold) | extracted core, loop |
-| band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.951 (ss_cold) to 1.073 (ff_hot) | extracted core, loop |
+| f0 after calibration, tt | 9.6 to 10.4 MHz | 9.77 MHz (code 27) | extracted core, loop |
+| f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.71 (ss_hot) to 10.22 MHz (ff_cold) | extracted core, loop |
+| the same with vcm from 1 mohm in place of 100 ohm | 9.6 to 10.4 MHz | 9.72 (ss_hot) to 10.23 MHz (ff_cold), same codes | extracted core, loop |
+| f0 after calibration, 30 mismatch samples | 9.6 to 10.4 MHz | 9.53 to 10.27 MHz, 2 below 9.6 (missed) | extracted core, loop |
+| f0 at code 32 before calibration | reported | 8.45 (ss_cold) to 13.62 MHz (ff_cold) | extracted core, loop |
+| band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.946 (ss_cold) to 1.060 (ff_hot), the same with vcm from 1 mohm | extracted core, loop |
 | calibration time | at most 4 us | 3.29 us | extracted core, loop |
-| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.13 (ss_hot) to 0.65% (ff_cold) | extracted core, thd |
-| dynamic range, 1 kHz to 20 MHz | at least 44 dB | 32.5 (ss_hot) to 36.5 dB (missed) | extracted core, noise |
-| supply power after calibration, tt | at most 1.6 mW | 0.75 mW | extracted core, power |
-| model's calibrated f0 against the loop | at most 2% | 0.01 (ff_cold) to 1.17% (tt) | model and extracted core, model |
-| model's calibrated f0 | 9.6 to 10.4 MHz | 9.63 (ss_hot) to 10.22 MHz | model, model |
+| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.14 (ss_hot) to 0.58% (ff_cold) | extracted core, thd |
+| dynamic range, 1 kHz to 20 MHz | at least 44 dB | 32.4 (ss_hot) to 36.4 dB (missed) | extracted core, noise |
+| supply power after calibration, tt | at most 1.6 mW | 0.77 mW | extracted core, power |
+| model's calibrated f0 against the loop | at most 2% | 0.37 (ss_cold) to 2.81% (ff_hot, missed) | model and extracted core, model |
+| model's calibrated f0 | 9.6 to 10.4 MHz | 9.58 (ss_hot, missed) to 10.18 MHz | model, model |
 | smallest local-loop phase margin | at least 60 deg | 68.6 deg (ff_hot) | schematic, stability |
 | gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.207 to 0.234, 1.3503 (ss_hot) to 1.454 | schematic, span |
 | comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | schematic, comp |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, logic (Icarus) |
 | flow violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 13.30 ns, 0.125 ns | stock OpenROAD flow, flow |
-| all-pass phase at f0 (stretch) | -190 to -170 deg | -190.0 to -202.3 deg (missed) | extracted core, loop |
-| core's f0 against the replica's reading | -0.4 to 0.4% | -3.91 (ss_hot) to +3.56% (ff_cold) (missed) | extracted core, replica |
+| all-pass phase at f0 (stretch) | -190 to -170 deg | -184.4 to -197.2 deg (missed) | extracted core, loop |
+| core's f0 against the replica's reading | -0.4 to 0.4% | -3.59 (ss_hot) to +2.55% (ff_cold) (missed) | extracted core, replica |
 | output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.26 (ss_hot) to 1.55 Mohm (missed) | schematic, leg |
-| code of the replica's trial search | 1 to 62 | 18 (ff) to 39 (ss) | extracted core, search |
-| band-pass Q of the core alone, code 32 | 0.9 to 1.1 | 0.98 to 1.11 (ff_hot, missed) | extracted core, core |
-| core DRC, LVS | zero errors, match | zero errors, match; 89,406 um2 | layout, signoff/core.toml |
+| code of the replica's trial search | 1 to 62 | 18 (ff_hot) to 41 (ss) | extracted core, search |
+| band-pass Q of the core alone, code 32 | 0.9 to 1.1 | 0.963 to 1.065 | extracted core, core |
+| core DRC, LVS | zero errors, match | zero errors, match; 89,808 um2 | layout, signoff/core.toml |
 
 The three planted faults of signoff/llanotune.toml (copies_unswapped, lead_sink_minimum, trial_polarity) and the layout fault of signoff/core.toml (cr_unit_short) are run by CI. The budgets that the next cells must meet are in doc/budget.rst.
 
