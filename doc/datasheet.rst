@@ -137,21 +137,21 @@ The input iin is the follower node of OTA_in, with 0.35 pF on chip. Its
 impedance, which the source works into, is given in the following table
 (zin bench at tt with code 26 held through cal_bypass, extracted core, the
 testbench's own 1 MΩ and 0.2 pF taken off; ``signoff sim signoff/llanotune.toml
-zin --corner tt --samples 0 -j 1`` on 26 December on the revision of the CI run
-named in section 4). A source of 1 MΩ in parallel with 0.2 pF, as the benches
+zin --corner tt --samples 0 -j 1`` on 26 December on the circuit of the CI
+run named in section 4). A source of 1 MΩ in parallel with 0.2 pF, as the benches
 assume, takes under 1% of the input current up to 100 kHz and 1.4% at 1 MHz.
 A source of 100 kΩ in parallel with 1 pF takes about 9% at 1 MHz, and the
 outputs fall by as much.
 
-===============  ===========  ===========
-Frequency        |zin| (kΩ)   Phase (deg)
-===============  ===========  ===========
-10 kHz to 1 MHz  8.61 to 8.60 0 to −0.9
-3 MHz            8.55         −2.5
-10 MHz           8.38         −5.0
-30 MHz           8.76         −19.7
-100 MHz          5.65         −76.1
-===============  ===========  ===========
+===============  ================  ============
+Frequency        Magnitude (kΩ)    Phase (deg)
+===============  ================  ============
+10 kHz to 1 MHz  8.61 to 8.54      −0.1 to −0.6
+3 MHz            8.55              −1.8
+10 MHz           8.51              −6.2
+30 MHz           8.80              −18.3
+100 MHz          5.64              −77.8
+===============  ================  ============
 
 4 Results
 =========
