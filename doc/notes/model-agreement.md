@@ -78,3 +78,7 @@ At the codes next to each threshold the model's decision now lies +0.1 to +1.2 m
 | ff_hot | 18, 9.927 MHz | 19, 10.214 MHz | -2.81 |
 
 model_agreement is missed at ff_hot and model_f0 at ss_hot. The loop's ramps still lose 7 to 14 ns each at the swap, by estimate 2 to 4 ns more than the model's twice OTA1's delay and its copy-node charge. A scratch deck of one replica OTA (schematic) behind the input swap with its output held gave a lag 0.1 to 0.2 ns above OTA1's delay, so the rest was not traced. At ss_hot and ff_hot the loop keeps the bit at margins of +1.29 and -1.15 mV (+1.77 and +0.51 mV on the sampled inputs), while it drops it at +4.60 mV at tt. The comparator therefore decides at a few mV above zero in the loop's sampled arrangement, which the model, with no nominal offset, does not hold.
+
+## dV and the two remaining corners
+
+A change of dV by 1% moves every decision by about 12 mV. At ss_hot the loop keeps code 42 on a sampled decision of +1.8 mV, and at ff_hot code 19 on +0.5 mV, while the model's replica reads 6.5 to 12.2 mV above the loop's there. For the model to reach the loop's codes at both corners, dV would have to fall by about 0.7%, to near 31.37 mV. There the loop's trial at code 20 at ff_cold, which reads +9.8 mV at 31.6 mV, comes within 2 mV of the threshold, and the loop found code 20 and 10.51 MHz at ff_cold with 31.3 mV (note on the OTAs' reference inside the loop), outside main_corners. No dV therefore holds main_corners and both model rows on this revision, and dV stays at 31.6 mV, where main_corners holds. The figures are the decision margins above and the loop runs of that note.
