@@ -94,7 +94,7 @@ def test_garbled_netlists_fail(tmp_path, text, message):
 
 def test_numbers_take_spice_suffixes():
     assert netlist.number("13.1") == pytest.approx(13.1)
-    assert netlist.number("5f") == pytest.approx(5e-15)
+    assert netlist.number("5f") == pytest.approx(5e-15, abs=1e-18)
     assert netlist.number("2meg") == pytest.approx(2e6)
     with pytest.raises(netlist.NetlistError):
         netlist.number("w")

@@ -307,8 +307,9 @@ def test_missing_figure_fails():
 
 def test_netlist_capacitances():
     core_netlist = read_subcircuit((CASES / "model_core.spice").read_text(), "core", "case")
-    assert core_netlist.wiring_capacitance("v1") == pytest.approx(53e-15 + 3.5e-15)
-    assert core_netlist.wiring_capacitance("c1top") == pytest.approx(3.5e-15 + 1.2e-13)
+    # in fF, since approx's absolute floor of 1e-12 would pass any value in F
+    assert core_netlist.wiring_capacitance("v1") * 1e15 == pytest.approx(53 + 3.5)
+    assert core_netlist.wiring_capacitance("c1top") * 1e15 == pytest.approx(3.5 + 120)
     assert core_netlist.mim_units("cr") == [(6.2, 6.2)] * 3
     lead = [device for device in core_netlist.touching(["c1top"]) if "pfet" in device.model]
     assert rename(lead[0], {"c1top", "v1", "vdd"}, "vss").split()[1:5] == ["c1top", "vss", "v1", "vdd"]
@@ -413,7 +414,7 @@ def test_switch_path_read(tmp_path, text):
 def test_wiring_past_the_lead():
     from model.bench import Model
     core_netlist = read_subcircuit((CASES / "model_core.spice").read_text(), "core", "case")
-    assert Model.wiring_past_lead(core_netlist, "v1") == pytest.approx(53e-15)
+    assert Model.wiring_past_lead(core_netlist, "v1") == pytest.approx(53e-15, abs=1e-18)
 
 
 @pytest.mark.parametrize("text", [
@@ -460,7 +461,7 @@ def test_garbled_conditions_fail(tmp_path, text):
 
 def test_pin_load_read():
     from model.decks import pin_load
-    assert pin_load() == (pytest.approx(10e3), pytest.approx(0.2e-12))
+    assert pin_load() == (pytest.approx(10e3), pytest.approx(0.2e-12, abs=1e-18))
 
 
 @pytest.mark.parametrize("change", [
