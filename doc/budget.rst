@@ -199,9 +199,11 @@ all of the flicker share. D6 and the fast cell of D2 are meant to remove them. T
 The OTAs take vcmi, which reaches vcm through a pfet_01v8_lvt of W = 0.42 um
 and L = 6 um in triode onto 48 MIM units (3.8 pF). The following table gives
 the hand numbers set before the reference was simulated, with the measured
-figure beside each. The coupling rows are f0 at a held code against the same
-circuit with vcmi tied to vcm inside the core (AC with the code held through
-cal_bypass, extracted core, 26 December).
+figure beside each. The 100 Ω row is the loop bench with vcm through 1 mΩ
+and 100 Ω at the five corners, and the gate row is f0 at a held code against
+the same circuit with vcmi tied to vcm inside the core at tt, ss_hot and
+ff_cold (AC with the code held through cal_bypass, extracted core, 26
+December).
 
 =====================================  ==================================  =================  =========================
 Quantity                               Hand reasoning                      Hand number        Measured
