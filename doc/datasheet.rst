@@ -362,6 +362,12 @@ Its inputs are the following, each from a deck run at the same corner:
   vrst and vthr, and of the join and steering switches in series against
   level (benches/model/switch.sp),
 * the load on the pins, read from the testbench include,
+* the sum (Cr − vthr) + (vrst − Cr2) that the replica leaves as join opens,
+  from the trial of the replica bench at codes 4 to 60 in steps of 4, with the
+  control lines driven through the logic interface's kit cells
+  (benches/model/ramps.sp),
+* the sum at which the comparator reads high when Cr and Cr2 are sampled
+  onto it for one decide clock, stepped by 0.2 mV (benches/model/sampled.sp),
 * the gm spread of 16 matched and 8 fast cells and the offset spread of 12
   comparators under the kit's mismatch (benches/model/spread_gm.sp and
   spread_comparator.sp, typed out by model/gen_spread.py),
@@ -389,8 +395,15 @@ and the model's f0 is this reading::
 
     f0 read = f0 · (1 + k·Im ε(s0)/√(4 − k²))
 
-The replica's two ramps are integrated through the copy tables with their
-capacitances, and the comparator judges their sum. While Cr rises, Cr2 and
+The search judges the replica's sum at each trial code, read from the ramps
+deck by a cubic through the four deck codes around it, against the
+comparator's threshold from the sampled deck. The comparator's kick on its
+sampled inputs sets that threshold at 0.3 to 5.3 mV over the corners, well
+above its own offset, because the input at vthr falls further than the one at
+vrst and the two enter the decision with opposite signs (note on the model's
+agreement). The model also integrates the two ramps through the copy tables
+with their capacitances, which gives the sum's slopes against each copy's gain
+error for the draws and the size of each term below. While Cr rises, Cr2 and
 the copy on it fall at the same rate, so the wiring couplings between the two
 sides count twice in each capacitance and those inside one side not at all.
 Each ramp starts where the copy's current through the reset switch leaves it
@@ -400,11 +413,13 @@ capacitor across the join and steering switches. At the swap the copy nodes
 move from one capacitor's level to the other's, and that charge is taken from
 the capacitor that they join. The copies also reach their new capacitor still
 carrying the old sign, so the second half of each ramp is shortened by twice
-the replica OTA's delay, taken as OTA1's effective delay at the trial code
-(the replica bench measures the lengthening that a one-clock dump at the swap
-gives the ramps as swap_lag_pct, 1.91 to 3.82% over the corners in the CI run
-named in section 4). The model bench prints each of these terms as its share of the decision
-at the model's code. Each of 1000 draws (seed 20261225) gives the replica
+the replica OTA's delay, taken as OTA1's effective delay at the trial code.
+These ramps read 7 to 9 mV above the ramps deck near the thresholds, because
+after the swap the transistors' ramps take about 8 ns to regain 90% of
+their slope.
+The model bench prints each of these terms as its share of the decision
+at the model's code, the deck's sum (decision_mv), the ramps' sum
+(decision_ramps_mv) and the threshold. Each of 1000 draws (seed 20261225) gives the replica
 copies, OTA1 and OTA3 a gm error and the comparator an offset, runs the
 six-trial search, and takes f0 at the code reached plus the half-LSB leg. The
 model also prints the exact root of the delayed denominator, which the

@@ -473,3 +473,10 @@ signoff/pending that holds it.
      - moderate
      - Port tables narrowed to what the runs show.
      - Datasheet section 6 fits; f0_q_spread in signoff/pending.
+   * - R57
+     - The comparator's kick on its sampled inputs sets a threshold of 0.3
+       to 5.3 mV on the replica's sum, so codes at ss_hot and ff_hot rest
+       on under 1 mV.
+     - moderate
+     - Measured and taken into the model; the circuit is unchanged.
+     - Model decks ramps and sampled; f0_calibrated in signoff/pending.

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -41,6 +42,7 @@ MINUS_COPY       = ("cn", "cnj")
 RAMP_COPIES      = {"cr": (PLUS_COPY, MINUS_COPY), "cr2": (MINUS_COPY, PLUS_COPY)}
 OTHER            = {"cr": "cr2", "cr2": "cr"}
 REPLICA_NODES    = ("cr", "cr2") + COPY_NODES
+RAMP_FIGURE      = re.compile(r"rise_code(\d+)_mv")
 
 INTEGRATING      = ("v1", "v2")
 LEAD_TOPS        = ("c1top", "c2top")
@@ -320,8 +322,33 @@ def copy_at(tables, gain, code):
 # Model
 # ============================================================================
 
+def ramp_table(figures, source="ramps deck"):
+    """Trial codes and the replica's decision sum at each (V), from the ramps deck."""
+    codes = sorted(int(match.group(1)) for match in map(RAMP_FIGURE.fullmatch, figures) if match)
+    if len(codes) < 4:
+        raise ModelError(f"{source}: fewer than four trial codes")
+    values = [(need(figures, f"rise_code{code}_mv", source) + need(figures, f"fall_code{code}_mv", source)) * 1e-3
+              for code in codes]
+    return np.array(codes, dtype=float), np.array(values)
+
+
+def ramp_reading(codes, values, code):
+    """Cubic through the four deck codes around a trial code."""
+    start = int(np.clip(np.searchsorted(codes, code) - 2, 0, len(codes) - 4))
+    near, level = codes[start:start + 4], values[start:start + 4]
+    total = 0.0
+    for j in range(4):
+        weight = 1.0
+        for k in range(4):
+            if k != j:
+                weight *= (code - near[k]) / (near[j] - near[k])
+        total += level[j] * weight
+    return float(total)
+
+
 class Model:
-    def __init__(self, ota, lead, nodes, tables, gain, core_netlist, base, levels, load, switch, path):
+    def __init__(self, ota, lead, nodes, tables, gain, core_netlist, base, levels, load, switch, path,
+                 ramps, threshold):
         source = "ota deck"
         self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
         self.gm3 = code_table(ota, r"gm3_code(\d+)_us", base, source)
@@ -362,6 +389,9 @@ class Model:
         self.reset_rise = need(switch, "reset_rise_ohm", source)
         self.reset_fall = need(switch, "reset_fall_ohm", source)
         self.path = path
+
+        self.ramp_codes, self.ramp_values = ramp_table(ramps)
+        self.threshold = threshold
 
         self.tables, self.gain = tables, gain
         self.vrst, self.vthr = levels["vrst"], levels["vthr"]
@@ -486,15 +516,22 @@ class Model:
         return {name: full - replica.excess(self.replica_at(code, **{name: False}))
                 for name in ("opposed", "start", "path", "jump")}
 
+    def reading(self, code):
+        """The replica's decision sum at a trial code, from the ramps deck (V)."""
+        return ramp_reading(self.ramp_codes, self.ramp_values, code)
+
     def decision_terms(self, code):
+        # the sum from the ramps deck, its slopes against each copy's gain
+        # error from the model's own ramps
         if code not in self.linear:
-            self.linear[code] = replica.linearised(self.replica_at(code))
+            _, slope_plus, slope_minus = replica.linearised(self.replica_at(code))
+            self.linear[code] = (self.reading(code), slope_plus, slope_minus)
         return self.linear[code]
 
     def calibrate(self, offset=0.0, plus=0.0, minus=0.0):
         def reads_high(code):
             nominal, slope_plus, slope_minus = self.decision_terms(code)
-            return nominal + slope_plus * plus + slope_minus * minus > offset
+            return nominal + slope_plus * plus + slope_minus * minus > self.threshold + offset
         return search.search(reads_high)
 
 
@@ -558,6 +595,10 @@ def main():
     switch, switch_folder = runner.run("switch", body("benches/model/switch.sp"))
     need(switch, "switch_done", "switch deck")
     path = switch_path(switch_folder)
+    ramps, _ = runner.run("ramps", body("benches/model/ramps.sp"))
+    need(ramps, "ramps_done", "ramps deck")
+    sampled, _ = runner.run("sampled", body("benches/model/sampled.sp"))
+    threshold = need(sampled, "threshold_mv", "sampled deck") * 1e-3
     lead, _ = runner.run("lead", lead_deck(core_netlist))
     nodes, _ = runner.run("nodes", node_deck(core_netlist))
     spread, _ = runner.run("spread_gm", body("benches/model/spread_gm.sp"), mismatch=True)
@@ -565,7 +606,8 @@ def main():
     spread.update(offsets)
 
     # calibration and filter
-    model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels, pin_load(), switch, path)
+    model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels, pin_load(), switch, path,
+                  ramps, threshold)
     code = model.calibrate()
     point = search.running_point(code)
     core = model.core(point)
@@ -607,7 +649,9 @@ def main():
     print(f"pickup_v1 = {core.pickup1:.6g}")
     print(f"pickup_v2 = {core.pickup2:.6g}")
     terms = model.replica_terms(code)
-    print(f"decision_mv = {replica.excess(model.replica_at(code)) * 1e3:.6g}")
+    print(f"decision_mv = {model.reading(code) * 1e3:.6g}")
+    print(f"decision_ramps_mv = {replica.excess(model.replica_at(code)) * 1e3:.6g}")
+    print(f"comparator_threshold_mv = {model.threshold * 1e3:.6g}")
     print(f"c_rise_ff = {model.c_rise * 1e15:.6g}")
     print(f"c_rise_opposed_ff = {(model.c_rise - model.c_rise_once) * 1e15:.6g}")
     print(f"c_fall_opposed_ff = {(model.c_fall - model.c_fall_once) * 1e15:.6g}")

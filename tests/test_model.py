@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import biquad, replica, search
+from model import bench, biquad, replica, search
 from model.netlist import read_subcircuit, rename
 from model.tables import CodeTable, ModelError, code_table, need, read_figures
 
@@ -180,6 +180,54 @@ def test_search_trial_order():
 def test_search_rails():
     assert search.search(lambda trial: True) == 0
     assert search.search(lambda trial: False) == 63
+
+
+# ============================================================================
+# Replica reading and comparator threshold
+# ============================================================================
+
+def cubic_decision(code):
+    offset = code - 41.95
+    return 1e-3 * (12 * offset + 0.05 * offset ** 2 - 0.0005 * offset ** 3)
+
+
+def test_ramp_reading_follows_a_cubic():
+    codes = np.arange(4, 64, 4, dtype=float)
+    values = np.array([cubic_decision(code) for code in codes])
+    for code in (4, 5, 19, 41, 42, 43, 59, 60):
+        assert bench.ramp_reading(codes, values, code) == pytest.approx(cubic_decision(code), abs=1e-9)
+
+
+def test_ramp_table_sums_both_capacitors():
+    figures = {"rise_code16_mv": -30.0, "fall_code16_mv": -20.0, "rise_code8_mv": -80.0, "fall_code8_mv": -60.0,
+               "rise_code32_mv": 12.0, "fall_code32_mv": 3.0, "rise_code24_mv": -9.0, "fall_code24_mv": 4.0,
+               "rise": 1.2, "fall": 0.6}
+    codes, values = bench.ramp_table(figures)
+    assert list(codes) == [8, 16, 24, 32]
+    assert list(values) == pytest.approx([-0.140, -0.050, -0.005, 0.015], abs=1e-12)
+
+
+@pytest.mark.parametrize("drop", ["rise_code32_mv", "fall_code24_mv"])
+def test_ramp_table_needs_both_capacitors_at_four_codes(drop):
+    figures = {f"{side}_code{code}_mv": 1.0 for side in ("rise", "fall") for code in (8, 16, 24, 32)}
+    del figures[drop]
+    with pytest.raises(ModelError):
+        bench.ramp_table(figures)
+
+
+def reading_model(threshold):
+    model = bench.Model.__new__(bench.Model)
+    model.threshold = threshold
+    model.linear = {code: (cubic_decision(code), 0.0, 0.0) for code in range(64)}
+    return model
+
+
+@pytest.mark.parametrize("threshold, offset, code", [(0.0, 0.0, 41), (2.9e-3, 0.0, 42), (2.9e-3, -2.9e-3, 41),
+                                                     (-2.9e-3, 2.9e-3, 41), (0.0, 2.9e-3, 42)])
+def test_comparator_threshold_moves_the_code(threshold, offset, code):
+    # the decision at 42 is +0.6 mV, so a threshold of 2.9 mV keeps the bit
+    assert cubic_decision(42) == pytest.approx(0.6e-3, abs=1e-6)
+    assert reading_model(threshold).calibrate(offset) == code
 
 
 # ============================================================================

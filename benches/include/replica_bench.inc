@@ -45,15 +45,19 @@ xdac vdd 0 ibias c5 c4 c3 c2 c1 c0 half vtail vfold vcp vcn bias_dac
 * dc values hold the replica in reset for the AC analysis of the core
 ven en 0 {vdd}
 venb en_b 0 0
-vrs rst 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.2n 0)
-vrsb rst_b 0 dc 0 pwl(0 0 200n 0 200.2n {vdd})
+vrs rst_in 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.2n 0)
 * dump_at opens a one-clock dump of the copies to vcm; the default lies past
 * every run
 .param dump_at = 2u
-vjn join 0 dc 0 pwl(0 0 180n 0 180.2n {vdd} {dump_at} {vdd} {dump_at+0.2n} 0 {dump_at+20n} 0 {dump_at+20.2n} {vdd})
-vjnb join_b 0 dc {vdd} pwl(0 {vdd} 180n {vdd} 180.2n 0 {dump_at} 0 {dump_at+0.2n} {vdd} {dump_at+20n} {vdd} {dump_at+20.2n} 0)
-vsw swap 0 dc 0 pwl(0 0 360n 0 360.2n {vdd})
-vswb swap_b 0 dc {vdd} pwl(0 {vdd} 360n {vdd} 360.2n 0)
+vjn join_in 0 dc 0 pwl(0 0 180n 0 180.2n {vdd} {dump_at} {vdd} {dump_at+0.2n} 0 {dump_at+20n} 0 {dump_at+20.2n} {vdd})
+vsw swap_in 0 dc 0 pwl(0 0 360n 0 360.2n {vdd})
+* kit drivers as in the logic interface, so the switches see its edges
+xbuf_rst  rst_in  0 0 vdd vdd rst    sky130_fd_sc_hd__buf_2
+xinv_rst  rst_in  0 0 vdd vdd rst_b  sky130_fd_sc_hd__inv_2
+xbuf_join join_in 0 0 vdd vdd join   sky130_fd_sc_hd__buf_2
+xinv_join join_in 0 0 vdd vdd join_b sky130_fd_sc_hd__inv_2
+xbuf_swap swap_in 0 0 vdd vdd swap   sky130_fd_sc_hd__buf_2
+xinv_swap swap_in 0 0 vdd vdd swap_b sky130_fd_sc_hd__inv_2
 vsmp sample 0 0
 vsmpb sample_b 0 {vdd}
 

@@ -82,3 +82,33 @@ model_agreement is missed at ff_hot and model_f0 at ss_hot. The loop's ramps sti
 ## dV and the two remaining corners
 
 A change of dV by 1% moves every decision by about 12 mV. At ss_hot the loop keeps code 42 on a sampled decision of +1.8 mV, and at ff_hot code 19 on +0.5 mV, while the model's replica reads 6.5 to 12.2 mV above the loop's there. For the model to reach the loop's codes at both corners, dV would have to fall by about 0.7%, to near 31.37 mV. There the loop's trial at code 20 at ff_cold, which reads +9.8 mV at 31.6 mV, comes within 2 mV of the threshold, and the loop found code 20 and 10.51 MHz at ff_cold with 31.3 mV (note on the OTAs' reference inside the loop), outside main_corners. No dV therefore holds main_corners and both model rows on this revision, and dV stays at 31.6 mV, where main_corners holds. The figures are the decision margins above and the loop runs of that note.
+
+## The replica's reading from a ramps deck, and the comparator's threshold
+
+Three scratch loop runs (the loop deck at tt, ss_hot and ff_hot with the replica's capacitors, the sampled nodes, the control lines and the comparator saved, 26 December, extracted core) gave each trial's sum (Cr − vthr) + (vrst − Cr2) as join opens, and the same sum on the comparator's sampled inputs as the strobe rises:
+
+| Corner | Code | On the capacitors | Sampled | Decision |
+|---|---|---|---|---|
+| tt | 28 | +5.28 mV | +4.98 mV | high, bit dropped |
+| ss_hot | 42 | +0.51 mV | +1.14 mV | low, bit kept |
+| ss_hot | 43 | +12.05 mV | +11.25 mV | high |
+| ff_hot | 19 | −0.50 mV | −0.07 mV | low, bit kept |
+
+The loop therefore keeps code 42 at ss_hot on a positive sum. Within 0.5 ns of the strobe the comparator's kick pulls both sampled inputs down, by 5.3 mV on the one at vthr and 3.7 mV on the one at vrst, and the two enter the decision with opposite signs, so the comparator judges the sum against a threshold of a few mV, not zero. The comparator bench, whose inputs are held through 100 ohm and 1 pF, reads a systematic offset of 0.05 to 0.1 mV and a kick of about 1 mV.
+
+The replica bench's trial (the same replica alone, ideal control edges, read at 520 ns) read +0.48 mV at code 42 at ss_hot and +0.44 mV at code 19 at ff_hot, within 1 mV of the loop, while the model's ramps read 8.2 and 8.1 mV above the loop there. Against the loop, the model's error lay almost wholly on Cr: at code 28 at tt each ramp loses about 17.5 mV at the swap in the loop, of which the copy-node charge and twice OTA1's delay account for 11.5 mV, and after the swap the ramp takes about 8 ns to regain 90% of its slope (slope profile of the same run).
+
+The model now takes the two figures from block decks at its corner:
+
+* the ramps deck (benches/model/ramps.sp) runs the replica bench's trial at codes 4 to 60 in steps of 4, with the control lines driven through the kit's buf_2 and inv_2 as the logic interface drives them and join opening at the end of the window, and the model reads the sum at a trial code by a cubic through the four deck codes around it,
+* the sampled deck (benches/model/sampled.sp) holds Cr and Cr2 at levels whose sum steps by 0.2 mV per trial, samples them onto the comparator through the replica's transmission gates for one decide clock, with the logic interface's drivers and strobe gate, and gives the sum at which the comparator first reads high.
+
+The model's own ramps still give the sum's slopes against each copy's gain error for the mismatch draws, and their sum is printed beside the deck's (decision_ramps_mv). In scratch runs of both decks on the extracted core (26 December), the ramps deck read 0.6 to 0.9 mV above the loop's sums at the seven codes of those runs next to each threshold (tt 27 and 28, ss_hot 42 and 43, ff_hot 18 to 20), and the thresholds were:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Threshold | 3.3 mV | 5.3 mV | 2.9 mV | 2.9 mV | 0.3 mV |
+| Deck's sum at the loop's code | −16.48 mV | −7.69 mV | +1.16 mV | −21.22 mV | +0.16 mV |
+| Deck's sum one code above | +5.87 mV | +8.58 mV | +12.70 mV | +12.68 mV | +30.79 mV |
+
+With both, the model's search reaches the loop's code at every corner (27, 41, 42, 19 and 19). At ff_hot the deck's sum at code 19 lies 0.14 mV below the threshold's lower step, so the model's code there, like the loop's, rests on a fraction of a millivolt, well inside the comparator's mismatch sigma of 1.16 mV.
