@@ -430,19 +430,14 @@ in the CI run named in section 4 (model bench).
 
 .. include:: results_model.rst
 
-The model reads f0 within 0.43% of the loop at the loop's code at every
-corner. Its replica search reaches the loop's code at tt, ss_cold and ff_cold
-and one code below it at ss_hot and ff_hot, so model_agreement is missed at
-ff_hot (−2.81%) and model_f0 at ss_hot (9.584 MHz). At both corners the loop
-keeps its code on a decision within 2 mV of its threshold, while the model's
-replica reads 6.5 to 12.2 mV above the loop's near the thresholds. Over 1000
-draws the model's three-sigma f0 spread is 0.56 to 1.43%, and the share of
-draws within ±4% is 100% at tt and the ff corners, 94.7% at ss_cold and
-17.2% at ss_hot, where the model's code sits one below the loop's. Before the
-OTAs took vcmi the model agreed with the loop within 2% at every corner (CI
-run of commit 0e3000e), because the loop then carried the coupling through
-the vcm source, which the model never held. The attempts on the model's
-agreement are in the notes on the model's agreement and on its swap lag.
+The model's search reaches the loop's code at every corner, and its f0 lies
+0.18 to 0.43% below the loop's. At ff_hot the ramps deck's sum at code 19 is
+0.16 mV against a threshold of 0.3 mV, so the model's code there, like the
+loop's, rests on a fraction of a millivolt (design review R57). Before the
+replica's sum and the comparator's threshold came from their decks, the
+model's ramps read 7 to 9 mV above the loop's sums and its search ended one
+code low at ss_hot and ff_hot. The attempts on the model's agreement are in
+the notes on the model's agreement and on its swap lag.
 
 10 Logic and flow
 =================

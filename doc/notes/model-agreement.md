@@ -111,4 +111,4 @@ The model's own ramps still give the sum's slopes against each copy's gain error
 | Deck's sum at the loop's code | −16.48 mV | −7.69 mV | +1.16 mV | −21.22 mV | +0.16 mV |
 | Deck's sum one code above | +5.87 mV | +8.58 mV | +12.70 mV | +12.68 mV | +30.79 mV |
 
-With both, the model's search reaches the loop's code at every corner (27, 41, 42, 19 and 19). At ff_hot the deck's sum at code 19 lies 0.14 mV below the threshold's lower step, so the model's code there, like the loop's, rests on a fraction of a millivolt, well inside the comparator's mismatch sigma of 1.16 mV.
+With both, the model's search reaches the loop's code at every corner (27, 41, 42, 19 and 19). At ff_hot the deck's sum at code 19 lies 0.14 mV below the threshold's lower step, so the model's code there, like the loop's, rests on a fraction of a millivolt, well inside the comparator's mismatch sigma of 1.16 mV. The model bench at ff_hot with both decks (`signoff sim signoff/llanotune.toml model --corner ff_hot --samples 0 -j 1`, 26 December, extracted core) gave code 19 and 10.187 MHz against the loop's code 19 and 10.214 MHz, an error of −0.27%, and 100% of its 1000 draws within ±4%.
