@@ -87,7 +87,11 @@ After calibration f0 follows the core's gm over the replica's, so an error
 enters through the gm of OTA1 and OTA3 (half each) and of the two replica
 OTAs (half each). With four cells of equal spread σ(f0) equals the sigma of
 one cell's gm. The random budget of 1.9% at three sigma for gm and C, with the
-comparator's 0.24% sigma in quadrature, leaves 0.58% sigma for a cell.
+comparator's 0.24% sigma in quadrature, leaves 0.58% sigma for a cell. The
+comparator's kick on its sampled inputs adds a systematic threshold on the
+replica's sum of 0.3 to 5.3 mV over the corners (model's sampled deck, scratch
+runs on the extracted core, 26 December), about 0.1% of f0 per millivolt,
+which the random budget leaves out.
 
 The following table gives the budget per gain-setting device of the matched
 cell. σ(I) is (gm/ID)·AVT/√(W·L), and a device's share of the cell's gm follows

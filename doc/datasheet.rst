@@ -159,10 +159,10 @@ Frequency        Magnitude (kΩ)    Phase (deg)
 The table below gives every row at every corner, with its limit, its smallest
 margin over the corners and samples (negative where missed), and the source of
 its figures. It is typed out by tools/datasheet_tables.py from the CI run of
-commit 194a2fd (``bash .ci/run`` on a clean clone with an empty HOME, 26
+commit 294de70 (``bash .ci/run`` on a clean clone with an empty HOME, 26
 December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN
-for signoff/llanotune.toml with every planted fault caught, 51.0 minutes of
-wall time and 359 minutes of CPU time on 8 cores). The comparator's offset is
+for signoff/llanotune.toml with every planted fault caught, 47.6 minutes of
+wall time and 331 minutes of CPU time on 8 cores). The comparator's offset is
 the sigma of 30 samples at tt. Extracted means the drawn core extracted with capacitance only,
 its parallel fingers merged with their count kept, with the DAC, comparator,
 logic interface and kit cells as schematics. Schematic means a block bench on
@@ -185,7 +185,7 @@ loop bench measures 3.29 µs from release to cal_done at every corner.
 
 The following table gives the codes that the calibration reaches and the
 fitted pole frequency and Q after it, with the pole frequency at code 32 before
-it, from the loop bench of the CI run of commit 194a2fd (extracted core, no
+it, from the loop bench of the CI run of commit 294de70 (extracted core, no
 mismatch).
 
 .. include:: results_calibration.rst
@@ -413,17 +413,17 @@ capacitor across the join and steering switches. At the swap the copy nodes
 move from one capacitor's level to the other's, and that charge is taken from
 the capacitor that they join. The copies also reach their new capacitor still
 carrying the old sign, so the second half of each ramp is shortened by twice
-the replica OTA's delay, taken as OTA1's effective delay at the trial code.
-These ramps read 7 to 9 mV above the ramps deck near the thresholds, because
-after the swap the transistors' ramps take about 8 ns to regain 90% of
-their slope.
-The model bench prints each of these terms as its share of the decision
-at the model's code, the deck's sum (decision_mv), the ramps' sum
-(decision_ramps_mv) and the threshold. Each of 1000 draws (seed 20261225) gives the replica
-copies, OTA1 and OTA3 a gm error and the comparator an offset, runs the
-six-trial search, and takes f0 at the code reached plus the half-LSB leg. The
-model also prints the exact root of the delayed denominator, which the
-first-order formulas expand.
+the replica OTA's delay, taken as OTA1's effective delay at the trial code. At
+the model's code these ramps read 1.4 (ss_cold) to 10.1 mV (ff_cold) above the
+ramps deck in the CI run named in section 4, mostly because after the swap the
+transistors' ramps take about 8 ns to regain 90% of their slope (a scratch
+loop run at tt), longer than twice OTA1's delay. The model bench prints each
+of these terms as its share of the decision at the model's code, the deck's
+sum (decision_mv), the ramps' sum (decision_ramps_mv) and the threshold. Each
+of 1000 draws (seed 20261225) gives the replica copies, OTA1 and OTA3 a gm
+error and the comparator an offset, runs the six-trial search, and takes f0 at
+the code reached plus the half-LSB leg. The model also prints the exact root
+of the delayed denominator, which the first-order formulas expand.
 
 The following table gives the model against the transistors at each corner
 in the CI run named in section 4 (model bench).
@@ -431,13 +431,17 @@ in the CI run named in section 4 (model bench).
 .. include:: results_model.rst
 
 The model's search reaches the loop's code at every corner, and its f0 lies
-0.18 to 0.43% below the loop's. At ff_hot the ramps deck's sum at code 19 is
-0.16 mV against a threshold of 0.3 mV, so the model's code there, like the
-loop's, rests on a fraction of a millivolt (design review R57). Before the
-replica's sum and the comparator's threshold came from their decks, the
-model's ramps read 7 to 9 mV above the loop's sums and its search ended one
-code low at ss_hot and ff_hot. The attempts on the model's agreement are in
-the notes on the model's agreement and on its swap lag.
+0.19 to 0.43% below the loop's. Over 1000 draws its three-sigma f0 spread is
+0.84 to 3.94%, and the share of draws within ±4% is 100% at tt and the ff
+corners, 99.5% at ss_cold and 80.9% at ss_hot, where the sum at the nominal
+code lies 1.7 mV below the comparator's threshold and one code lower gives
+9.58 MHz. At ff_hot the ramps deck's sum at code 19 is 0.16 mV against a
+threshold of 0.3 mV, so the model's code there, like the loop's, rests on a
+fraction of a millivolt (design review R57). Before the replica's sum and the
+comparator's threshold came from their decks, the model's ramps read 8.0 to
+8.2 mV above the loop's sums at tt, ss_hot and ff_hot, and its search ended
+one code low at ss_hot and ff_hot. The attempts on the model's agreement are
+in the notes on the model's agreement and on its swap lag.
 
 10 Logic and flow
 =================

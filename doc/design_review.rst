@@ -150,7 +150,7 @@ the shortest run that shows it.
      - ``logic`` bench: every target t ends at floor(t), so the running
        point floor(t) + 0.5 rounds; ``cosim_smoke`` at 23.4 and 23.6.
    * - 2
-     - |lp|/|bp| at f0 cannot see OTA delay: 1 ns in each integrator gives a
+     - ``|lp|/|bp|`` at f0 cannot see OTA delay: 1 ns in each integrator gives a
        real Q of 1.14 while the ratio reads 1.00.
      - serious
      - f0 and Q fitted from the complex ratio lp/(lp + bp + hp) near f0 to a
@@ -243,7 +243,7 @@ in signoff/pending with their best figures.
        figure stays printed with its reason (charge sharing at the swap).
      - ``replica`` and ``leg`` benches.
    * - R23
-     - Notch 22 dB deep and |ap| of 1.10 at f0.
+     - Notch 22 dB deep and ``|ap|`` of 1.10 at f0.
      - moderate
      - Follows R16 and the tap fix, under which lp and hp match in gain and
        delay.

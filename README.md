@@ -23,7 +23,7 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the calibration, the filter responses, noise, linearity, the model, the logic's flow and the layout. The following table sums up the figures of the CI run of commit 194a2fd (`bash .ci/run` on a clean clone with an empty HOME, 26 December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/llanotune.toml with every planted fault caught, 51.0 minutes of wall time and 359 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes under doc/notes.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the calibration, the filter responses, noise, linearity, the model, the logic's flow and the layout. The following table sums up the figures of the CI run of commit 294de70 (`bash .ci/run` on a clean clone with an empty HOME, 26 December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/llanotune.toml with every planted fault caught, 47.6 minutes of wall time and 331 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
@@ -37,17 +37,17 @@ The datasheet, doc/datasheet.rst, gives every row at every corner with its limit
 | low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.14 (ss_hot) to 0.58% (ff_cold) | extracted core, thd |
 | dynamic range, 1 kHz to 20 MHz | at least 44 dB | 32.4 (ss_hot) to 36.4 dB (missed) | extracted core, noise |
 | supply power after calibration, tt | at most 1.6 mW | 0.77 mW | extracted core, power |
-| model's calibrated f0 against the loop | at most 2% | 0.37 (ss_cold) to 2.81% (ff_hot, missed) | model and extracted core, model |
-| model's calibrated f0 | 9.6 to 10.4 MHz | 9.58 (ss_hot, missed) to 10.18 MHz | model, model |
+| model's calibrated f0 against the loop | at most 2% | 0.19 (ss_hot) to 0.43% (ff_cold), the loop's code at every corner | model and extracted core, model |
+| model's calibrated f0 | 9.6 to 10.4 MHz | 9.69 (ss_cold) to 10.19 MHz (ff_hot) | model, model |
 | smallest local-loop phase margin | at least 60 deg | 68.6 deg (ff_hot) | schematic, stability |
 | gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.207 to 0.234, 1.3503 (ss_hot) to 1.454 | schematic, span |
 | comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | schematic, comp |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, logic (Icarus) |
 | flow violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 13.30 ns, 0.125 ns | stock OpenROAD flow, flow |
 | all-pass phase at f0 (stretch) | -190 to -170 deg | -184.4 to -197.2 deg (missed) | extracted core, loop |
-| core's f0 against the replica's reading | -0.4 to 0.4% | -3.59 (ss_hot) to +2.55% (ff_cold) (missed) | extracted core, replica |
+| core's f0 against the replica's reading | -0.4 to 0.4% | -3.40 (ss_hot) to +2.71% (ff_cold) (missed) | extracted core, replica |
 | output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.26 (ss_hot) to 1.55 Mohm (missed) | schematic, leg |
-| code of the replica's trial search | 1 to 62 | 18 (ff_hot) to 41 (ss) | extracted core, search |
+| code of the replica's trial search | 1 to 62 | 19 (ff) to 42 (ss_hot), the loop's code at every corner | extracted core, search |
 | band-pass Q of the core alone, code 32 | 0.9 to 1.1 | 0.963 to 1.065 | extracted core, core |
 | core DRC, LVS | zero errors, match | zero errors, match; 89,808 um2 | layout, signoff/core.toml |
 
