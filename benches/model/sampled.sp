@@ -116,7 +116,8 @@ xcr2_17 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_18 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_19 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xcr2_20 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-* the copies' devices and the drawn wiring on each capacitor, lead deck
+* the rest of Cr's 1.96 pF at tt besides its MIM array: devices and drawn
+* wiring (the model bench's c_rise_ff)
 cw_cr cr 0 260f
 cw_cr2 cr2 0 260f
 ven en 0 {vdd}
