@@ -66,6 +66,33 @@ xand_cmp strobe_in clk_b 0 0 vdd vdd fire sky130_fd_sc_hd__and2_1
 xclk_cmp fire 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_4
 
 * ============================================================================
+* Capacitor of 21 MIM units, as Cr and Cr2
+* ============================================================================
+.subckt sampled_capacitor top
+xunit_0 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_1 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_2 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_3 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_4 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_5 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_6 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_7 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_8 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_9 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_10 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_11 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_12 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_13 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_14 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_15 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_16 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_17 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_18 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_19 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xunit_20 top 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+.ends sampled_capacitor
+
+* ============================================================================
 * Capacitors, sample switches, comparator
 * ============================================================================
 xhold1 cr rise_set hold hold_b vdd 0 tgate
@@ -74,48 +101,8 @@ xsmp1 cr cr_s sample sample_b vdd 0 tgate
 xpre1 vthr cr_s sample_b sample vdd 0 tgate
 xsmp2 cr2 cr2_s sample sample_b vdd 0 tgate
 xpre2 vrst cr2_s sample_b sample vdd 0 tgate
-xcr_0 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_1 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_2 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_3 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_4 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_5 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_6 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_7 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_8 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_9 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_10 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_11 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_12 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_13 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_14 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_15 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_16 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_17 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_18 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_19 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr_20 cr 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_0 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_1 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_2 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_3 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_4 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_5 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_6 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_7 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_8 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_9 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_10 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_11 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_12 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_13 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_14 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_15 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_16 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_17 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_18 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_19 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcr2_20 cr2 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xcr cr sampled_capacitor
+xcr2 cr2 sampled_capacitor
 * the rest of Cr's 1.96 pF at tt besides its MIM array: devices and drawn
 * wiring (the model bench's c_rise_ff)
 cw_cr cr 0 260f
