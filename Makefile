@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout extracted picture gmid sim flow curves linearity crossings test pytest signoff pending clean
+.PHONY: all netlists layout extracted picture gmid sim flow curves linearity crossings loop-crossings test pytest signoff pending clean
 
 all: cosim
 
@@ -72,6 +72,10 @@ linearity: cosim extracted
 # ============================================================================
 crossings: cosim extracted
 	signoff run crossings/crossings.toml -j 2
+
+# the whole loop at every crossing of supply and temperature, 27 runs
+loop-crossings: cosim extracted
+	signoff run crossings/loop.toml -j 6
 
 # ============================================================================
 # Tests

@@ -21,12 +21,12 @@ alterparam code = $code_found
 alterparam bypass_set = 1
 reset
 ac dec 40 1meg 100meg
-wrdata ac_cal.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_cal.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 * uncalibrated filter at mid-scale
 alterparam code = 32
 reset
 ac dec 40 1meg 100meg
-wrdata ac_uncal.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_uncal.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 .endc
 .end

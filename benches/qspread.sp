@@ -22,22 +22,22 @@ op
 let code = 32*(v(code5) gt 0.9) + 16*(v(code4) gt 0.9) + 8*(v(code3) gt 0.9) + 4*(v(code2) gt 0.9) + 2*(v(code1) gt 0.9) + (v(code0) gt 0.9)
 wrdata code_16.dat code
 ac dec 40 1meg 100meg
-wrdata ac_16_q0.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_16_q0.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 alterparam q_set = 1
 reset
 ac dec 40 1meg 100meg
-wrdata ac_16_q1.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_16_q1.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 alterparam q_set = 2
 reset
 ac dec 40 1meg 100meg
-wrdata ac_16_q2.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_16_q2.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 alterparam q_set = 3
 reset
 ac dec 40 1meg 100meg
-wrdata ac_16_q3.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_16_q3.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 * ============================================================================
 * Code 48
@@ -49,21 +49,21 @@ op
 let code = 32*(v(code5) gt 0.9) + 16*(v(code4) gt 0.9) + 8*(v(code3) gt 0.9) + 4*(v(code2) gt 0.9) + 2*(v(code1) gt 0.9) + (v(code0) gt 0.9)
 wrdata code_48.dat code
 ac dec 40 1meg 100meg
-wrdata ac_48_q0.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_48_q0.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 alterparam q_set = 1
 reset
 ac dec 40 1meg 100meg
-wrdata ac_48_q1.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_48_q1.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 alterparam q_set = 2
 reset
 ac dec 40 1meg 100meg
-wrdata ac_48_q2.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_48_q2.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 alterparam q_set = 3
 reset
 ac dec 40 1meg 100meg
-wrdata ac_48_q3.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_48_q3.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 .endc
 .end

@@ -13,7 +13,7 @@ set search_swing = $&swing
 
 * core at the same code
 ac dec 40 1meg 100meg
-wrdata ac_replica.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap)
+wrdata ac_replica.dat i(vsense_lp) i(vsense_bp) i(vsense_hp) i(vsense_bs) i(vsense_ap) i(vsense_in)
 
 * The copies change capacitors at the swap while their outputs still lag. A
 * one-clock dump to vcm at the swap, with the second half a clock later,

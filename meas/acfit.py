@@ -13,7 +13,7 @@ from meas import MeasError, read_wrdata, resolve, run
 # Fit settings
 # ============================================================================
 
-OUTPUTS           = ("lp", "bp", "hp", "bs", "ap")
+OUTPUTS           = ("lp", "bp", "hp", "bs", "ap", "in")
 FIT_DEGREE        = 6
 MIN_BAND_POINTS   = 10
 FIT_PASSES        = 8
@@ -28,6 +28,14 @@ ROOT_SEPARATION   = 3.0
 # The fit leaves under 0.03% rms on the transistor biquad, so 2% rejects data
 # whose shape is wrong rather than mildly off.
 MAX_FIT_RESIDUAL  = 0.02
+
+# pole pair that lp, bp and hp share against the current into iin
+PAIR_OUTPUTS      = ("lp", "bp", "hp")
+PAIR_BAND         = (1e6, 50e6)
+PAIR_ORDERS       = (2, 4, 6, 8, 10, 12)
+FITTING_PASSES    = 40
+PAIR_RESIDUAL     = 1e-4
+PAIR_AGREEMENT    = 1e-3
 
 
 # ============================================================================
@@ -166,6 +174,159 @@ def fit_biquad(frequency, lowpass, start):
 
 
 # ============================================================================
+# Pole pair by vector fitting
+# ============================================================================
+
+def pole_basis(s, poles):
+    """Real-coefficient partial fractions, two columns for each complex pole."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0.0:
+            columns.append(1.0 / (s - pole))
+        else:
+            columns.append(1.0 / (s - pole) + 1.0 / (s - pole.conjugate()))
+            columns.append(1j / (s - pole) - 1j / (s - pole.conjugate()))
+    return np.array(columns).T
+
+
+def stacked(block):
+    return np.vstack([block.real, block.imag])
+
+
+def solve_scaled(matrix, rhs):
+    scale = np.linalg.norm(matrix, axis=0)
+    scale[scale == 0.0] = 1.0
+    return np.linalg.lstsq(matrix / scale, rhs, rcond=None)[0] / scale
+
+
+def relocate(poles, s, responses, weights):
+    """One pass: the zeros of the common weighting function become the new poles."""
+    basis = pole_basis(s, poles)
+    count = basis.shape[1]
+    outputs = len(responses)
+    unity = np.ones((len(s), 1))
+    blocks, rhs = [], []
+    for index, (response, weight) in enumerate(zip(responses, weights)):
+        row = np.zeros((len(s), outputs * (count + 1) + count), dtype=complex)
+        start = index * (count + 1)
+        row[:, start:start + count] = basis
+        row[:, start + count:start + count + 1] = unity
+        row[:, outputs * (count + 1):] = -response[:, None] * basis
+        blocks.append(stacked(weight[:, None] * row))
+        rhs.append(np.concatenate([(weight * response).real, (weight * response).imag]))
+    solution = solve_scaled(np.vstack(blocks), np.concatenate(rhs))
+    sigma = solution[outputs * (count + 1):]
+
+    # state matrix of sigma, whose zeros are eig(A - b c)
+    state = np.zeros((count, count))
+    column = np.zeros(count)
+    position = 0
+    for pole in poles:
+        if pole.imag == 0.0:
+            state[position, position] = pole.real
+            column[position] = 1.0
+            position += 1
+        else:
+            state[position:position + 2, position:position + 2] = [
+                [pole.real, pole.imag], [-pole.imag, pole.real]]
+            column[position] = 2.0
+            position += 2
+    zeros = np.linalg.eigvals(state - np.outer(column, sigma))
+    return pole_set(zeros)
+
+
+def pole_set(roots):
+    """Stable poles, one of each conjugate pair with the positive imaginary part."""
+    poles = []
+    for root in roots:
+        root = complex(-abs(root.real), root.imag)
+        if abs(root.imag) <= 1e-9 * abs(root):
+            poles.append(complex(root.real, 0.0))
+        elif root.imag > 0.0:
+            poles.append(root)
+    return np.array(poles)
+
+
+def residues(poles, s, responses):
+    """Each response's fractions on fixed poles, and the rms relative misfit of all."""
+    basis = np.hstack([pole_basis(s, poles), np.ones((len(s), 1))])
+    fitted, misfit = [], []
+    for response in responses:
+        weight = 1.0 / np.abs(response)
+        coefficients = solve_scaled(stacked(weight[:, None] * basis),
+                                    np.concatenate([(weight * response).real,
+                                                    (weight * response).imag]))
+        model = basis @ coefficients
+        fitted.append(coefficients)
+        misfit.append(np.abs(model / response - 1.0) ** 2)
+    return fitted, float(np.sqrt(np.mean(np.concatenate(misfit))))
+
+
+def fit_poles(frequency, responses, order, reference):
+    """Common poles of order `order` for every response, in units of reference."""
+    s = 1j * frequency / reference
+    band = np.log(frequency[[0, -1]] / reference)
+    start = np.exp(np.linspace(band[0], band[1], order // 2))
+    poles = np.array([complex(-imaginary / 100.0, imaginary) for imaginary in start])
+    weights = [1.0 / np.abs(response) for response in responses]
+
+    for _ in range(FITTING_PASSES):
+        poles = relocate(poles, s, responses, weights)
+    fitted, misfit = residues(poles, s, responses)
+    return poles, fitted, misfit
+
+
+def pole_pair_at(frequency, responses, order, near):
+    """The complex pole nearest `near` in log frequency, as f0 and Q, and the misfit."""
+    reference = math.sqrt(frequency[0] * frequency[-1])
+    poles, _, misfit = fit_poles(frequency, responses, order, reference)
+    complex_poles = [pole for pole in poles if pole.imag != 0.0]
+    if not complex_poles:
+        return None, None, misfit
+    pole = min(complex_poles, key=lambda pole: abs(math.log(abs(pole) * reference / near)))
+    return abs(pole) * reference, abs(pole) / (-2.0 * pole.real), misfit
+
+
+def pole_pair(frequency, outputs):
+    """f0 and Q of the pole pair that lp, bp and hp share against the current into iin.
+
+    The outputs are divided by the pin current, so the input node's own pole
+    drops out, and one common denominator is fitted to the three by vector
+    fitting. The order is the lowest that meets the residual, since spare
+    poles split the pair, and the next order must find the same pair. The
+    pair is the complex pole nearest the |hp| = |lp| crossing.
+    """
+    band = (frequency >= PAIR_BAND[0]) & (frequency <= PAIR_BAND[1])
+    needed = 2 * PAIR_ORDERS[-1]
+    if int(band.sum()) < needed:
+        raise MeasError(f"{int(band.sum())} points between {PAIR_BAND[0] / 1e6:g} and "
+                        f"{PAIR_BAND[1] / 1e6:g} MHz, at least {needed} needed")
+    current = nonzero("in", outputs["in"][band])
+    responses = [nonzero(name, outputs[name][band]) / current for name in PAIR_OUTPUTS]
+    near = ratio_crossing(frequency, outputs["lp"], outputs["hp"])
+
+    misfits = []
+    for order, check in zip(PAIR_ORDERS, PAIR_ORDERS[1:]):
+        f0, q, misfit = pole_pair_at(frequency[band], responses, order, near)
+        misfits.append(f"{100 * misfit:.2g}%")
+        if f0 is None or misfit > PAIR_RESIDUAL:
+            continue
+        f0_check, q_check, _ = pole_pair_at(frequency[band], responses, check, near)
+        if f0_check is None or abs(f0_check / f0 - 1.0) > PAIR_AGREEMENT \
+                or abs(q_check / q - 1.0) > 10 * PAIR_AGREEMENT:
+            raise MeasError(f"no settled pole pair: order {order} gives {f0 / 1e6:.5g} MHz "
+                            f"and Q {q:.4g}, order {check} "
+                            + ("no complex pole" if f0_check is None
+                               else f"{f0_check / 1e6:.5g} MHz and Q {q_check:.4g}"))
+        if not frequency[band][0] < f0 < frequency[band][-1]:
+            raise MeasError(f"no usable pole pair: the pair at {f0 / 1e6:.4g} MHz lies "
+                            f"outside {PAIR_BAND[0] / 1e6:g} to {PAIR_BAND[1] / 1e6:g} MHz")
+        return f0, q
+    raise MeasError(f"no usable pole pair: no order up to {PAIR_ORDERS[-2]} gives a complex "
+                    f"pole within {100 * PAIR_RESIDUAL:.2g}% rms (misfits {', '.join(misfits)})")
+
+
+# ============================================================================
 # Information figures
 # ============================================================================
 
@@ -249,7 +410,7 @@ def fit(frequency, outputs):
 
 def measure(frequency, outputs):
     lp, bp, hp, ap = (outputs[name] for name in ("lp", "bp", "hp", "ap"))
-    f0, q = fit(frequency, outputs)
+    f0, q = pole_pair(frequency, outputs)
     f0_ratio = ratio_crossing(frequency, lp, hp)
 
     return {
@@ -270,7 +431,8 @@ def measure_file(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="acfit",
-        description="f0 and Q of the biquad from 'wrdata FILE i(vlp) i(vbp) i(vhp) i(vbs) i(vap)'")
+        description="f0 and Q of the biquad from "
+                    "'wrdata FILE i(vlp) i(vbp) i(vhp) i(vbs) i(vap) i(vin)'")
     parser.add_argument("file")
     arguments = parser.parse_args(argv)
     return run("acfit", lambda: measure_file(resolve(arguments.file)))

@@ -13,7 +13,7 @@ import numpy as np
 from meas import MeasError, read_wrdata
 from meas.acfit import measure_file
 from model import biquad, replica, search
-from model.decks import CONDITIONS, Runner, body, conditions, pin_load
+from model.decks import CONDITIONS, Runner, body, conditions
 from model.netlist import MIM, read_subcircuit, rename, wiring_lines
 from model.tables import CodeTable, ModelError, code_table, need
 
@@ -47,9 +47,6 @@ RAMP_FIGURE      = re.compile(r"rise_code(\d+)_mv")
 INTEGRATING      = ("v1", "v2")
 LEAD_TOPS        = ("c1top", "c2top")
 PINS             = ("lp", "bp", "hp", "bs", "ap")
-# pin currents per unit of band-pass current B in the loop: bp = B,
-# bs = Iin - B, ap = Iin - 2B, hp = Iin - B - lp
-READOUT_SWING    = {"bp": 1, "hp": -1, "bs": -1, "ap": -2}
 
 
 # ============================================================================
@@ -213,13 +210,6 @@ def node_deck(core):
         control += echo(f"drains_{node}_code{{$code}}_ff", f"imag(-i(vn_{node}_drain)) * 1e15 / (2 * pi * 10e6)")
     control += drive({"iin": 1})
     control += echo("pickup_iin_code{$code}", "real(v(vcmi))")
-
-    # pins swung as one unit of band-pass current swings them at equal
-    # loads, and what 2bs - ap draws from them
-    control += drive(READOUT_SWING)
-    control += ["  let y = -2 * i(vn_bs) + i(vn_ap)"]
-    control += echo("readout_code{$code}_us", "real(y) * 1e6")
-    control += echo("readout_code{$code}_ff", "imag(y) * 1e15 / (2 * pi * 10e6)")
     control += ["end", ".endc"]
     return "\n".join(deck + control) + "\n"
 
@@ -347,7 +337,7 @@ def ramp_reading(codes, values, code):
 
 
 class Model:
-    def __init__(self, ota, lead, nodes, tables, gain, core_netlist, base, levels, load, switch, path,
+    def __init__(self, ota, lead, nodes, tables, gain, core_netlist, base, levels, switch, path,
                  ramps, threshold):
         source = "ota deck"
         self.gm1 = code_table(ota, r"gm1_code(\d+)_us", base, source)
@@ -369,9 +359,6 @@ class Model:
         self.pickup_v1 = code_table(nodes, r"pickup_v1_code(\d+)", base, source, log=False)
         self.pickup_v2 = code_table(nodes, r"pickup_v2_code(\d+)", base, source, log=False)
         self.pickup_iin = code_table(nodes, r"pickup_iin_code(\d+)", base, source, log=False)
-        self.readout_g = code_table(nodes, r"readout_code(\d+)_us", base, source, log=False)
-        self.readout_c = code_table(nodes, r"readout_code(\d+)_ff", base, source, log=False)
-        self.load = load
 
         # v1 and v2 carry their own wiring besides the branch behind each lead.
         # Their couplings to the lead's nodes are left out here, because the
@@ -491,13 +478,6 @@ class Model:
             tau1=self.tau1(point) * 1e-9, tau2=self.tau2(point) * 1e-9, tau3=self.tau3(point) * 1e-9,
             tauz1=tauz1, tauz2=tauz2, pickup1=pickup1, pickup2=pickup2)
 
-    def readout(self, point):
-        return biquad.Readout(self.readout_g(point) * 1e-6, self.readout_c(point) * 1e-15, *self.load)
-
-    def read_f0(self, core, point):
-        """f0 as the loop's fit reads it at the bench's loaded pins."""
-        return biquad.f0(core) * biquad.readout_factor(core, self.readout(point))
-
     def replica_at(self, code, opposed=True, start=True, path=True, jump=True):
         """The replica at a trial code; the flags drop one term each for its size."""
         voltage, up, down = copy_at(self.tables, self.gain, code)
@@ -561,7 +541,7 @@ def draws(model, spread):
         nominal = model.core(point)
         drawn = biquad.Core(**{**nominal.__dict__, "gm1": nominal.gm1 * (1 + d1),
                                "gm2": nominal.gm2 * (1 + d2), "gm3": nominal.gm3 * (1 + d3)})
-        results.append((code, model.read_f0(drawn, point), biquad.q(drawn)))
+        results.append((code, biquad.f0(drawn), biquad.q(drawn)))
     return np.array(results), sigma_matched, sigma_fast, sigma_offset
 
 
@@ -606,16 +586,15 @@ def main():
     spread.update(offsets)
 
     # calibration and filter
-    model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels, pin_load(), switch, path,
+    model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels, switch, path,
                   ramps, threshold)
     code = model.calibrate()
     point = search.running_point(code)
     core = model.core(point)
-    pole = biquad.f0(core)
-    f0 = model.read_f0(core, point)
+    f0 = biquad.f0(core)
     q_bp = biquad.q(core)
     f0_exact, q_exact = biquad.exact_pole(core)
-    uncalibrated = model.read_f0(model.core(32), 32)
+    uncalibrated = biquad.f0(model.core(32))
 
     # size of each term at the model's code
     without_devices = biquad.f0(model.core(point, devices=False))
@@ -636,14 +615,12 @@ def main():
     print(f"f0_mhz = {f0 / 1e6:.6g}")
     print(f"q_bp = {q_bp:.6g}")
     print(f"f0_uncal_mhz = {uncalibrated / 1e6:.6g}")
-    print(f"f0_pole_mhz = {pole / 1e6:.6g}")
     print(f"f0_exact_mhz = {f0_exact / 1e6:.6g}")
     print(f"q_exact = {q_exact:.6g}")
     print(f"f0_first_order_pct = {(biquad.first_order_f0_factor(core) - 1) * 100:.6g}")
     print(f"f0_second_order_pct = {(biquad.second_order_f0_factor(core) - 1) * 100:.6g}")
-    print(f"f0_readout_pct = {(f0 / pole - 1) * 100:.6g}")
-    print(f"f0_devices_pct = {(pole / without_devices - 1) * 100:.6g}")
-    print(f"f0_pickup_pct = {(pole / without_pickups - 1) * 100:.6g}")
+    print(f"f0_devices_pct = {(f0 / without_devices - 1) * 100:.6g}")
+    print(f"f0_pickup_pct = {(f0 / without_pickups - 1) * 100:.6g}")
     print(f"c1_devices_ff = {model.devices_v1(point):.6g}")
     print(f"c2_devices_ff = {model.devices_v2(point):.6g}")
     print(f"pickup_v1 = {core.pickup1:.6g}")

@@ -31,20 +31,6 @@ class Core:
     pickup2: float = 0.0
 
 
-@dataclass
-class Readout:
-    """Output pins as the loop's fit reads them.
-
-    conductance, capacitance: what 2bs - ap draws from the pins while they
-    swing as one unit of band-pass current drives them (S, F)
-    load_r, load_c: the bench's load on each pin (ohm, F)
-    """
-    conductance: float
-    capacitance: float
-    load_r: float
-    load_c: float
-
-
 # ============================================================================
 # Ideal biquad
 # ============================================================================
@@ -158,26 +144,6 @@ def exact_pole(core):
     if s.real >= 0:
         raise ValueError("the delayed denominator has a root in the right half plane")
     return abs(s) / (2 * math.pi), abs(s) / (-2 * s.real)
-
-
-# ============================================================================
-# Readout
-# ============================================================================
-# The loop fits f0 to bp/(2bs - ap). Each pin drops its current on its load
-# ZL, so the pins swing with the band-pass current B, and what they draw back
-# leaves eps B in the reference, eps = ZL (g + s C). The fit then finds the
-# root of D(s) - k w0 s eps(s), which lies above the pole s0 by
-#   f0 read / f0 = 1 + k Im(eps(s0)) / sqrt(4 - k^2)
-
-def readout_factor(core, readout):
-    w0 = ideal_w0(core)
-    k = ideal_k(core)
-    if not 0.0 < k < 2.0:
-        raise ValueError("the biquad has no complex pole to read")
-    pole = w0 * complex(-k / 2, math.sqrt(1 - k * k / 4))
-    load = readout.load_r / (1 + pole * readout.load_r * readout.load_c)
-    eps = load * (readout.conductance + pole * readout.capacitance)
-    return 1.0 + k * eps.imag / math.sqrt(4 - k * k)
 
 
 # ============================================================================

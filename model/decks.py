@@ -17,8 +17,6 @@ SEED_MISMATCH = 11
 
 CONDITIONS = ROOT / "benches" / "include" / "conditions.inc"
 CONDITION_NAMES = ("vcm", "vrst", "vthr", "dv_cal", "vmid")
-TESTBENCH = ROOT / "benches" / "include" / "testbench.inc"
-LOADED_PINS = ("bp", "hp", "bs", "ap")
 PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$", re.IGNORECASE)
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -82,29 +80,6 @@ def conditions(path=CONDITIONS):
     if missing:
         raise ModelError(f"{path}: no {', '.join(missing)}")
     return values
-
-
-def pin_load(path=TESTBENCH, pins=LOADED_PINS):
-    """(R, C) of the load that the testbench puts on each of the pins, which must agree."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
-    loads = set()
-    for pin in pins:
-        values = []
-        for kind in ("rload", "cload"):
-            lines = [line.split() for line in text.splitlines() if line.lower().startswith(f"{kind}_{pin} ")]
-            if len(lines) != 1 or len(lines[0]) < 4:
-                raise ModelError(f"{path}: no single {kind}_{pin} line")
-            value = spice_number(lines[0][3])
-            if value is None or value <= 0.0:
-                raise ModelError(f"{path}: {kind}_{pin} value '{lines[0][3]}' is not a positive number")
-            values.append(value)
-        loads.add(tuple(values))
-    if len(loads) != 1:
-        raise ModelError(f"{path}: the pins {', '.join(pins)} carry unequal loads")
-    return loads.pop()
 
 
 # ============================================================================

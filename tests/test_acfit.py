@@ -39,7 +39,8 @@ def biquad(frequency, f0, q, delay=0.0, input_pole=INPUT_POLE):
     lp = common * w0**2 * loop / denominator
     bp = common * k * w0 * s / denominator
     hp = common - bp - lp
-    return {"lp": lp, "bp": bp, "hp": hp, "bs": common - bp, "ap": common - 2.0 * bp}
+    return {"lp": lp, "bp": bp, "hp": hp, "bs": common - bp, "ap": common - 2.0 * bp,
+            "in": common}
 
 
 def vectors(outputs):
@@ -75,6 +76,14 @@ def test_ideal_biquad(write_ac, q):
     assert figures["f0_ratio_mhz"] == pytest.approx(10.0, rel=0.005)
     assert figures["q_ratio"] == pytest.approx(q, rel=0.005)
     assert figures["ap_phase_deg"] == pytest.approx(-180.0, abs=0.5)
+
+
+@pytest.mark.parametrize("q", [1.0, 2.0, 0.5])
+def test_ideal_biquad_output_fit(q):
+    frequency = sweep()
+    f0, q_fit = acfit.fit(frequency, biquad(frequency, 10e6, q))
+    assert f0 == pytest.approx(10e6, rel=0.005)
+    assert q_fit == pytest.approx(q, rel=0.005)
 
 
 def test_twenty_mhz_reads_twenty(write_ac):
@@ -142,7 +151,8 @@ def core(frequency, f0, q, delays, leads, input_pole=INPUT_POLE):
     lp = w0 * d3 * v2
     bp = k * w0 * d2 * v1
     hp = common - bp - lp
-    return {"lp": lp, "bp": bp, "hp": hp, "bs": common - bp, "ap": common - 2.0 * bp}
+    return {"lp": lp, "bp": bp, "hp": hp, "bs": common - bp, "ap": common - 2.0 * bp,
+            "in": common}
 
 
 def core_root(f0, q, delays, leads):
@@ -195,6 +205,73 @@ def test_reference_root_of_slow_core():
 
 
 # ============================================================================
+# Pole pair against the pin current
+# ============================================================================
+
+def test_input_node_pole_divided_out():
+    # an input pole at 5 MHz reaches every output and the pin current alike
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0, input_pole=5e6)
+    f0, q = acfit.pole_pair(frequency, outputs)
+    assert f0 == pytest.approx(10e6, rel=1e-4)
+    assert q == pytest.approx(1.0, rel=1e-4)
+
+
+def test_copy_pole_in_lp_alone_leaves_pair():
+    # a pole of the lp copy at 25 MHz is in lp only, and moves no shared pole
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    outputs["lp"] = outputs["lp"] / (1.0 + 1j * frequency / 25e6)
+    f0, q = acfit.pole_pair(frequency, outputs)
+    assert f0 == pytest.approx(10e6, rel=1e-4)
+    assert q == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_pole_pair_scales_with_f0(scale):
+    frequency = sweep()
+    f0, _ = acfit.pole_pair(frequency, biquad(frequency, 10e6 * scale, 1.0))
+    assert f0 == pytest.approx(10e6 * scale, rel=1e-4)
+
+
+def test_pair_and_output_fit_part_with_vcm_pickup():
+    # a fraction of bp returned into the pin current's copies moves the
+    # output fit, while the outputs' own pair stays
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    outputs["bs"] = outputs["bs"] + 0.05 * outputs["lp"]
+    f0, _ = acfit.pole_pair(frequency, outputs)
+    fitted, _ = acfit.fit(frequency, outputs)
+    assert f0 == pytest.approx(10e6, rel=1e-4)
+    assert abs(fitted / f0 - 1.0) > 0.005
+
+
+def test_noisy_response_rejected():
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    ripple = 1.0 + 0.03 * np.sin(frequency / 1e5)
+    outputs["bp"] = outputs["bp"] * ripple
+    with pytest.raises(MeasError, match="no usable pole pair|no settled pole pair"):
+        acfit.pole_pair(frequency, outputs)
+
+
+def test_vanishing_pin_current_rejected():
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    outputs["in"] = np.zeros_like(outputs["in"])
+    with pytest.raises(MeasError, match="in vanishes"):
+        acfit.pole_pair(frequency, outputs)
+
+
+def test_five_columns_fail(write_ac):
+    frequency = sweep()
+    outputs = biquad(frequency, 10e6, 1.0)
+    path = write_ac(frequency, [outputs[name] for name in ("lp", "bp", "hp", "bs", "ap")])
+    with pytest.raises(MeasError, match="columns"):
+        acfit.measure_file(path)
+
+
+# ============================================================================
 # Responses that are not a biquad
 # ============================================================================
 
@@ -203,7 +280,7 @@ def test_slow_damping_path_rejected():
     frequency = sweep()
     outputs = core(frequency, 10e6, 0.5, delays=(0.0, 4e-9, 0.0), leads=(0.0, 0.0))
     with pytest.raises(MeasError, match="alone below"):
-        acfit.measure(frequency, outputs)
+        acfit.fit(frequency, outputs)
 
 
 def filtered(outputs, transfer):
@@ -223,14 +300,14 @@ def test_second_resonance_rejected(q):
     x = 1j * frequency / 20e6
     outputs = filtered(biquad(frequency, 10e6, q), 1.0 / (1.0 + x + x * x))
     with pytest.raises(MeasError, match="another root"):
-        acfit.measure(frequency, outputs)
+        acfit.fit(frequency, outputs)
 
 
 def test_real_pole_in_band_rejected():
     frequency = sweep()
     outputs = filtered(biquad(frequency, 10e6, 1.0), 1.0 / (1.0 + 1j * frequency / 5e6))
     with pytest.raises(MeasError, match="alone below"):
-        acfit.measure(frequency, outputs)
+        acfit.fit(frequency, outputs)
 
 
 # ============================================================================
@@ -242,7 +319,7 @@ def test_flipped_bandpass_rejected():
     outputs = biquad(frequency, 10e6, 1.0)
     outputs["bp"] = -outputs["bp"]
     with pytest.raises(MeasError):
-        acfit.measure(frequency, outputs)
+        acfit.fit(frequency, outputs)
 
 
 def test_flipped_allpass_not_180():
@@ -256,7 +333,7 @@ def test_flipped_allpass_not_180():
     # the flipped all-pass also spoils the input copy 2 bs - ap, so the fit stops
     outputs["ap"] = flipped
     with pytest.raises(MeasError):
-        acfit.measure(frequency, outputs)
+        acfit.fit(frequency, outputs)
 
 
 # ============================================================================
@@ -369,4 +446,4 @@ def test_vanishing_input_copy_fails(write_ac):
     outputs = biquad(frequency, 10e6, 1.0)
     outputs["ap"] = 2.0 * outputs["bs"]
     with pytest.raises(MeasError, match="2 bs - ap vanishes"):
-        acfit.measure_file(write_ac(frequency, vectors(outputs)))
+        acfit.fit(frequency, outputs)

@@ -124,42 +124,6 @@ def test_sensitivities_of_ideal_biquad():
 
 
 # ============================================================================
-# Readout
-# ============================================================================
-
-def test_readout_of_capacitive_pins():
-    # no conductance and no load capacitance: f0 reads high by k w0 R C / 2
-    w0 = GM / C
-    for gm2 in (GM, GM / 2):
-        readout = biquad.Readout(0.0, 30e-15, 10e3, 0.0)
-        factor = biquad.readout_factor(core(gm2=gm2), readout)
-        assert factor == pytest.approx(1 + gm2 / GM * w0 * 10e3 * 30e-15 / 2, rel=1e-12)
-
-
-def test_readout_against_the_loop_fit():
-    # the loop's fit of bp/(2bs - ap) with eps bp left in the reference
-    from meas.acfit import fit
-    frequency = np.logspace(6, 8, 81)
-    s = 2j * math.pi * frequency
-    w0, k = GM / C, 1.0
-    readout = biquad.Readout(0.6e-6, 30e-15, 10e3, 0.2e-12)
-    eps = readout.load_r * (readout.conductance + s * readout.capacitance) / (1 + s * readout.load_r * readout.load_c)
-    denominator = s ** 2 + s * k * w0 + w0 ** 2
-    band = s * k * w0 / denominator
-    outputs = {"lp": w0 ** 2 / denominator, "bp": band, "hp": s ** 2 / denominator,
-               "bs": 1 - band - eps * band / 2, "ap": 1 - 2 * band}
-    fitted, _ = fit(frequency, outputs)
-    term = biquad.readout_factor(core(), readout) - 1
-    assert term == pytest.approx(0.0097, abs=0.001)
-    assert fitted / (w0 / (2 * math.pi)) - 1 == pytest.approx(term, rel=0.05)
-
-
-def test_readout_without_complex_pole_fails():
-    with pytest.raises(ValueError):
-        biquad.readout_factor(core(gm2=2.5 * GM), biquad.Readout(0.0, 30e-15, 10e3, 0.2e-12))
-
-
-# ============================================================================
 # Search
 # ============================================================================
 
@@ -377,8 +341,6 @@ def test_node_deck_splits_integrating_nodes():
     assert devices["Xm5"] == ["v1_drain", "vcn", "xota3_jo", "vss"]
     assert devices["Xm6"] == ["c1top", "vzg", "v1", "vdd"]
     assert "cw1 v1 vcmi 2.5e-15" in deck
-    assert "  alter vn_ap ac = -2" in deck
-    assert any(line.startswith('  echo "readout_code{$code}_ff') for line in deck)
 
 
 @pytest.mark.parametrize("change", [
@@ -505,29 +467,6 @@ def test_garbled_conditions_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ModelError):
         conditions(path)
-
-
-def test_pin_load_read():
-    from model.decks import pin_load
-    assert pin_load() == (pytest.approx(10e3), pytest.approx(0.2e-12, abs=1e-18))
-
-
-@pytest.mark.parametrize("change", [
-    ("rload_bs bs_t vcm 10k", "rload_bs bs_t vcm 20k"),
-    ("cload_ap ap_t vcm 0.2p", "cload_ap ap_t vcm 0.2x"),
-    ("rload_hp hp_t vcm 10k", "* no load"),
-    ("cload_bp bp_t vcm 0.2p", "cload_bp bp_t vcm"),
-])
-def test_garbled_pin_load_fails(tmp_path, change):
-    from model.decks import TESTBENCH, pin_load
-    text = TESTBENCH.read_text()
-    assert change[0] in text
-    path = tmp_path / "testbench.inc"
-    path.write_text(text.replace(*change))
-    with pytest.raises(ModelError):
-        pin_load(path)
-    with pytest.raises(ModelError):
-        pin_load(tmp_path / "none.inc")
 
 
 def test_missing_conditions_fail(tmp_path):

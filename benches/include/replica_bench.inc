@@ -73,6 +73,7 @@ vsdb sdb 0 {vdd*(1-lsd)}
 iin_src cm iin dc 0 ac 1
 rin iin cm 1meg
 cin iin 0 0.2p
+vsense_in iin iin_pin 0
 vsense_lp lp lp_t 0
 rload_lp lp_t cm 10k
 cload_lp lp_t cm 0.2p
@@ -92,7 +93,7 @@ cload_ap ap_t cm 0.2p
 * ============================================================================
 * Core
 * ============================================================================
-xcore vdd 0 iin lp bp hp bs ap cm vtail vfold vcp vcn sb sbb sc scb sd sdb
+xcore vdd 0 iin_pin lp bp hp bs ap cm vtail vfold vcp vcn sb sbb sc scb sd sdb
 + vcalp vcaln vrst vthr en en_b rst rst_b join join_b swap swap_b
 + sample sample_b cr_s cr2_s core
 * comparator gate load on the sampled nodes

@@ -78,10 +78,12 @@ xci0 ci0_n 0 0 vlogic vlogic code_in0 sky130_fd_sc_hd__inv_2
 * Signal source and loads
 * ============================================================================
 * input current source with 1 Mohm and 0.2 pF; each output terminated in
-* 10 kohm and 0.2 pF, both to vcm, through a zero-volt sense source
+* 10 kohm and 0.2 pF, both to vcm, through a zero-volt sense source, and
+* the current into the iin pin sensed as well
 iin_src vcm iin dc 0 ac 1
 rin iin vcm 1meg
 cin iin 0 0.2p
+vsense_in iin iin_pin 0
 vsense_lp lp lp_t 0
 rload_lp lp_t vcm 10k noisy={load_noisy}
 cload_lp lp_t vcm 0.2p
@@ -110,7 +112,7 @@ xldone cal_done 0 0 vlogic vlogic cal_done_b sky130_fd_sc_hd__inv_1
 * Device under test
 * ============================================================================
 .include cells/llanotune.spice
-xdut vdd 0 iin lp bp hp bs ap vcm vrst vthr vcalp vcaln ibias clk rst_n q_sel1
+xdut vdd 0 iin_pin lp bp hp bs ap vcm vrst vthr vcalp vcaln ibias clk rst_n q_sel1
 + q_sel0 cal_bypass code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
 + cal_done code5 code4 code3 code2 code1 code0 llanotune
 

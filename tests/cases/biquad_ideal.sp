@@ -29,14 +29,16 @@ gbs1 0 obs nin 0 {1/rin}
 gbs2 obs 0 v1  0 {k*gm}
 gap1 0 oap nin 0 {1/rin}
 gap2 oap 0 v1  0 {2*k*gm}
+gpin 0 opin nin 0 {1/rin}
 vlp olp 0 0
 vbp obp 0 0
 vhp ohp 0 0
 vbs obs 0 0
 vap oap 0 0
+vpin opin 0 0
 
 .control
 ac dec 20 1meg 100meg
-wrdata biquad_ideal_ac.txt i(vlp) i(vbp) i(vhp) i(vbs) i(vap)
+wrdata biquad_ideal_ac.txt i(vlp) i(vbp) i(vhp) i(vbs) i(vap) i(vpin)
 .endc
 .end
