@@ -33,8 +33,10 @@ capacitors for 16 clocks, with the input and the copies swapped at the half,
 so the OTA offset and the copies' static currents cancel. A StrongARM
 comparator judges the two ramps against the bench's start levels, and a
 6-bit successive-approximation search (cal_ctrl) sets the DAC code that scales
-the tail and fold currents of every OTA. A half-LSB leg turns on with
-cal_done, so the core runs within half a step of the target.
+the tail and fold currents of every OTA. The logic then raises the code it
+found by one for every six codes above 18, because OTA2's delay lifts the
+core's pole above the replica's reading most at low codes, and a half-LSB leg
+turns on with cal_done.
 
 The block diagram below shows the signal path and the calibration loop.
 
@@ -172,6 +174,17 @@ count of samples that gave a value. A row with fewer values than samples lost
 the others to a failed fit, which counts as a miss.
 
 .. include:: results.rst
+
+f0 and Q are those of the pole pair that lp, bp and hp share against the
+current into the iin pin. meas/acfit.py fits one common denominator to the
+three ratios over 1 to 50 MHz by vector fitting, at the lowest even order that
+leaves under 0.01% rms, takes the complex pole nearest the |hp| = |lp|
+crossing, and requires the next order to give the same pair within 0.1% and Q
+within 1%. A real pole in the band below the pair leaves no value. The rows
+f0_slow_cold_1v9, f0_slow_hot_1v9 and f0_slow_room_1v7 run the loop bench with
+slow transistors and high passives at −40 °C and 1.9 V, 85 °C and 1.9 V, and
+27 °C and 1.7 V, crossings of supply and temperature that the five corners
+leave out.
 
 The logic rows are judged once. The flow rows come from the stock OpenROAD
 flow of section 10, whose slow and fast corners are Liberty views of the kit.
@@ -352,16 +365,14 @@ Its inputs are the following, each from a deck run at the same corner:
   and the MIM arrays of Cr and Cr2,
 * from the whole extracted core biased as after calibration, with v1, v2, iin
   and the pins held (the node deck, typed out by model/bench.py): the
-  capacitance of the gates and of the drains on v1 and v2, the pickups
-  p1 = vcmi/v1 and p2 = vcmi/v2 at 10 MHz and that of iin, and what 2bs − ap
-  draws from the pins when they swing as the band-pass current swings them,
+  capacitance of the gates and of the drains on v1 and v2, and the pickups
+  p1 = vcmi/v1 and p2 = vcmi/v2 at 10 MHz and that of iin,
 * the wiring capacitance of v1, v2, Cr, Cr2 and the copy nodes, read from the
   extracted netlist, less the couplings of v1 and v2 to the lead's nodes,
   which the lead deck counts,
 * the on-resistance of the replica's reset switches through their pins at
   vrst and vthr, and of the join and steering switches in series against
   level (benches/model/switch.sp),
-* the load on the pins, read from the testbench include,
 * the sum (Cr − vthr) + (vrst − Cr2) that the replica leaves as join opens,
   from the trial of the replica bench at codes 4 to 60 in steps of 4, with the
   control lines driven through the logic interface's kit cells
@@ -388,12 +399,8 @@ Q follow the first-order formulas with the second-order factor::
 where T = τ1 + τ3, C1 and C2 hold the branch, the wiring and the devices of
 each node, and τz = R_lead·Cb²/C with Cb the branch behind the lead. The
 product of the two factors follows the exact root of the delayed denominator
-to third order in the delays. The loop fits f0 to bp/(2bs − ap) with each pin
-behind its load ZL, and what the pins draw back leaves ε·bp in the reference,
-with ε = ZL·(g + sC). The fit therefore reads the pole s0 raised as follows,
-and the model's f0 is this reading::
-
-    f0 read = f0 · (1 + k·Im ε(s0)/√(4 − k²))
+to third order in the delays, and the model's f0 is this pole, as the loop
+bench reads it.
 
 The search judges the replica's sum at each trial code, read from the ramps
 deck by a cubic through the four deck codes around it, against the
@@ -419,9 +426,10 @@ ramps deck in the CI run named in section 4, mostly because after the swap the
 transistors' ramps take about 8 ns to regain 90% of their slope (a scratch
 loop run at tt), longer than twice OTA1's delay. The model bench prints each
 of these terms as its share of the decision at the model's code, the deck's
-sum (decision_mv), the ramps' sum (decision_ramps_mv) and the threshold. Each
-of 1000 draws (seed 20261225) gives the replica copies, OTA1 and OTA3 a gm
-error and the comparator an offset, runs the six-trial search, and takes f0 at
+sum (decision_mv), the ramps' sum (decision_ramps_mv) and the threshold. The
+search ends with the logic's raise of the code (section 5). Each of 1000 draws
+(seed 20261225) gives the replica copies, OTA1 and OTA3 a gm error and the
+comparator an offset, runs the six-trial search and the raise, and takes f0 at
 the code reached plus the half-LSB leg. The model also prints the exact root
 of the delayed denominator, which the first-order formulas expand.
 

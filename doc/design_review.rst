@@ -433,7 +433,8 @@ signoff/pending that holds it.
    * - R50
      - The plan's fit text was stale.
      - serious
-     - The fit in use divides bp by s·(2·bs − ap) and is not widened.
+     - f0 and Q are the pole pair that lp, bp and hp share against the
+       current into iin, by vector fitting at the lowest order that fits.
      - meas/acfit.py and its tests.
    * - R51
      - OTA2's Q setting moves f0 through the diode's width.
@@ -456,11 +457,10 @@ signoff/pending that holds it.
    * - R54
      - The replica's copies lag at the swap.
      - moderate
-     - Measured, and bounded rather than fixed: a one-clock dump of the
-       copies at the swap lengthens the 16-clock ramps by a near-constant
-       share, which the calibration input takes up; its spread over the
-       corners stays inside the 0.4% of the replica budget.
-     - ``replica`` bench, swap_lag_pct.
+     - Measured and not dumped: the lag takes 2.1 to 3.8% off the ramps over
+       the crossings, most at 1.7 V with slow transistors, and without it
+       the spread of the replica's error over the crossings grows.
+     - ``replica`` bench, swap_lag_pct; replica_tracking in signoff/pending.
    * - R55
      - OTAs referenced vcm, into which the loads return their current, so
        its source impedance sat inside the loop (f0 +3.5% at 100 Ω).
@@ -480,3 +480,9 @@ signoff/pending that holds it.
      - moderate
      - Measured and taken into the model; the circuit is unchanged.
      - Model decks ramps and sampled; f0_calibrated in signoff/pending.
+   * - R58
+     - Slow transistors at 1.9 V calibrated to 9.49 MHz: the fit read 1%
+       high, and OTA2's delay lifts f0 at low codes.
+     - moderate
+     - Pole-pair reading; found code raised by one per six above 18.
+     - Rows f0_slow_*; loop crossings.

@@ -14,20 +14,6 @@ from meas import MeasError, read_wrdata, resolve, run
 # ============================================================================
 
 OUTPUTS           = ("lp", "bp", "hp", "bs", "ap", "in")
-FIT_DEGREE        = 6
-MIN_BAND_POINTS   = 10
-FIT_PASSES        = 8
-SETTLED           = 1e-5
-
-# Every other root of the fitted polynomial must lie this many times further
-# out than the pair. A single delay of 0.6 rad at f0, far beyond any copy
-# delay, already brings its roots in to about 3 f0, so a root closer than
-# that belongs to the response itself (a third pole, a second resonance).
-ROOT_SEPARATION   = 3.0
-
-# The fit leaves under 0.03% rms on the transistor biquad, so 2% rejects data
-# whose shape is wrong rather than mildly off.
-MAX_FIT_RESIDUAL  = 0.02
 
 # pole pair that lp, bp and hp share against the current into iin
 PAIR_OUTPUTS      = ("lp", "bp", "hp")
@@ -36,6 +22,7 @@ PAIR_ORDERS       = (2, 4, 6, 8, 10, 12)
 FITTING_PASSES    = 40
 PAIR_RESIDUAL     = 1e-4
 PAIR_AGREEMENT    = 1e-3
+REAL_WEIGHT       = 0.1
 
 
 # ============================================================================
@@ -78,99 +65,6 @@ def ratio_crossing(frequency, lp, hp):
 
 def ratio_q(frequency, lp, bp, f0):
     return math.exp(log_interp(frequency, np.log(np.abs(lp)) - np.log(np.abs(bp)), f0))
-
-
-# ============================================================================
-# Second-order fit
-# ============================================================================
-
-def solve_polynomial(x, target, weight):
-    """Real c0..cN with sum(c_k (jx)^k) nearest to target, and the rms residual."""
-    s = 1j * x
-    basis = np.array([s**power for power in range(FIT_DEGREE + 1)]).T
-    weighted = basis * weight[:, None]
-    matrix = np.vstack([weighted.real, weighted.imag])
-    rhs = np.concatenate([(weight * target).real, (weight * target).imag])
-
-    # Columns scaled to unit norm, since (jx)^6 spans 4^6 over the band
-    scale = np.linalg.norm(matrix, axis=0)
-    coefficients = np.linalg.lstsq(matrix / scale, rhs, rcond=None)[0] / scale
-    residual = float(np.sqrt(np.mean(np.abs(basis @ coefficients / target - 1.0) ** 2)))
-    return coefficients, residual
-
-
-def dominant_pair(roots, centre):
-    """The two roots nearest the origin, as (a0, a1) of s^2 + a1 s + a0, and the rest."""
-    if roots.size < 2:
-        raise MeasError("no usable fit: the fitted polynomial has fewer than two roots")
-    roots = roots[np.argsort(np.abs(roots))]
-    first, second = roots[0], roots[1]
-    if abs(first.imag) <= 1e-9 * abs(first) and abs(second.imag) > 1e-9 * abs(second):
-        real, pair = abs(first) * centre / 1e6, abs(second) * centre / 1e6
-        raise MeasError(f"no usable fit: a real root at {real:.4g} MHz lies alone below "
-                        f"a complex pair at {pair:.4g} MHz, so no pair leads the response")
-    a0 = float((first * second).real)
-    a1 = float(-(first + second).real)
-    return a0, a1, max(abs(first), abs(second)), roots[2:]
-
-
-def fit_band(frequency, lowpass, centre):
-    """Fit 1/H = (a0 + a1*s + a2*s^2) * C(s) to the low-pass ratio H around centre.
-
-    C(s) is a polynomial of degree 4 with C(0) = 1, fitted with the pair as
-    one polynomial of degree 6, and the pair is the two roots nearest the
-    origin. In 1/H the s^2 term carries the delays of OTA1 and OTA3 and both
-    leads, the s term the delay of OTA2 against them and the lead of Rz2, and
-    the constant term none, so no single delay can follow them. One common
-    delay left f0 up to 3% off the roots at Q = 0.5.
-    """
-    band = (frequency >= centre / 2.0) & (frequency <= centre * 2.0)
-    count = int(band.sum())
-    if count < MIN_BAND_POINTS:
-        raise MeasError(f"{count} points between {centre / 2e6:.4g} and "
-                        f"{centre * 2.0 / 1e6:.4g} MHz, at least {MIN_BAND_POINTS} needed")
-
-    # Normalized so that the matrix is well conditioned
-    x = frequency[band] / centre
-    inverse = 1.0 / lowpass[band]
-
-    # Relative error, so every point counts alike
-    weight = np.abs(lowpass[band])
-
-    coefficients, residual = solve_polynomial(x, inverse, weight)
-    if residual > MAX_FIT_RESIDUAL:
-        raise MeasError(f"no usable fit: rms residual {100 * residual:.3g}% "
-                        f"above {100 * MAX_FIT_RESIDUAL:.3g}%")
-    if coefficients[0] <= 0.0:
-        raise MeasError("no usable fit: low-pass ratio has the wrong sign")
-
-    a0, a1, pair_radius, others = dominant_pair(np.roots(coefficients[::-1]), centre)
-    if a0 <= 0.0:
-        raise MeasError(f"no usable fit: a0 = {a0:.3g} is not positive")
-    if a1 <= 0.0:
-        raise MeasError(f"no usable fit: damping a1 = {a1:.3g} is not positive")
-    if others.size and np.min(np.abs(others)) < ROOT_SEPARATION * pair_radius:
-        nearest = others[np.argmin(np.abs(others))]
-        raise MeasError(f"no usable fit: another root at {abs(nearest) * centre / 1e6:.4g} MHz, "
-                        f"within {ROOT_SEPARATION:g} times the pair at "
-                        f"{pair_radius * centre / 1e6:.4g} MHz")
-
-    f0 = centre * math.sqrt(a0)
-    q = math.sqrt(a0) / a1
-    return f0, q, residual
-
-
-def fit_biquad(frequency, lowpass, start):
-    """Refit around the last f0 until the band stops moving."""
-    f0 = start
-    for _ in range(FIT_PASSES):
-        previous = f0
-        f0, q, residual = fit_band(frequency, lowpass, previous)
-        if not frequency[0] < f0 < frequency[-1]:
-            raise MeasError(f"no usable fit: f0 = {f0 / 1e6:.4g} MHz outside the sweep")
-        if abs(f0 / previous - 1.0) < SETTLED:
-            return f0, q, residual
-    raise MeasError(f"no usable fit: f0 still moving after {FIT_PASSES} passes")
 
 
 # ============================================================================
@@ -276,15 +170,39 @@ def fit_poles(frequency, responses, order, reference):
     return poles, fitted, misfit
 
 
+def pole_weights(poles, fitted):
+    """Peak of each pole's fraction in each response: |r|/|p| real, 2|r|/|Re p| complex."""
+    weights, column = [], 0
+    for pole in poles:
+        if pole.imag == 0.0:
+            weights.append([abs(c[column]) / abs(pole) for c in fitted])
+            column += 1
+        else:
+            weights.append([2.0 * abs(complex(c[column], c[column + 1])) / abs(pole.real)
+                            for c in fitted])
+            column += 2
+    return np.array(weights)
+
+
 def pole_pair_at(frequency, responses, order, near):
-    """The complex pole nearest `near` in log frequency, as f0 and Q, and the misfit."""
+    """f0 and Q of the complex pole nearest `near`, the strongest real pole below it, and the misfit.
+
+    A real pole counts when it lies in the band below the pair and its
+    fraction peaks at more than REAL_WEIGHT of the pair's in some response;
+    the lesser ones are pole-zero doublets of the copies and the references.
+    """
     reference = math.sqrt(frequency[0] * frequency[-1])
-    poles, _, misfit = fit_poles(frequency, responses, order, reference)
-    complex_poles = [pole for pole in poles if pole.imag != 0.0]
-    if not complex_poles:
-        return None, None, misfit
-    pole = min(complex_poles, key=lambda pole: abs(math.log(abs(pole) * reference / near)))
-    return abs(pole) * reference, abs(pole) / (-2.0 * pole.real), misfit
+    poles, fitted, misfit = fit_poles(frequency, responses, order, reference)
+    candidates = [index for index, pole in enumerate(poles) if pole.imag != 0.0]
+    if not candidates:
+        return None, None, None, misfit
+    chosen = min(candidates, key=lambda index: abs(math.log(abs(poles[index]) * reference / near)))
+    pole = poles[chosen]
+    weights = pole_weights(poles, fitted)
+    below = [abs(p) * reference for index, p in enumerate(poles)
+             if p.imag == 0.0 and frequency[0] <= abs(p) * reference < abs(pole) * reference
+             and np.any(weights[index] > REAL_WEIGHT * weights[chosen])]
+    return abs(pole) * reference, abs(pole) / (-2.0 * pole.real), min(below, default=None), misfit
 
 
 def pole_pair(frequency, outputs):
@@ -294,7 +212,8 @@ def pole_pair(frequency, outputs):
     drops out, and one common denominator is fitted to the three by vector
     fitting. The order is the lowest that meets the residual, since spare
     poles split the pair, and the next order must find the same pair. The
-    pair is the complex pole nearest the |hp| = |lp| crossing.
+    pair is the complex pole nearest the |hp| = |lp| crossing, and no real
+    pole of weight may lie below it.
     """
     band = (frequency >= PAIR_BAND[0]) & (frequency <= PAIR_BAND[1])
     needed = 2 * PAIR_ORDERS[-1]
@@ -307,11 +226,11 @@ def pole_pair(frequency, outputs):
 
     misfits = []
     for order, check in zip(PAIR_ORDERS, PAIR_ORDERS[1:]):
-        f0, q, misfit = pole_pair_at(frequency[band], responses, order, near)
+        f0, q, lowest_real, misfit = pole_pair_at(frequency[band], responses, order, near)
         misfits.append(f"{100 * misfit:.2g}%")
         if f0 is None or misfit > PAIR_RESIDUAL:
             continue
-        f0_check, q_check, _ = pole_pair_at(frequency[band], responses, check, near)
+        f0_check, q_check, _, _ = pole_pair_at(frequency[band], responses, check, near)
         if f0_check is None or abs(f0_check / f0 - 1.0) > PAIR_AGREEMENT \
                 or abs(q_check / q - 1.0) > 10 * PAIR_AGREEMENT:
             raise MeasError(f"no settled pole pair: order {order} gives {f0 / 1e6:.5g} MHz "
@@ -321,6 +240,9 @@ def pole_pair(frequency, outputs):
         if not frequency[band][0] < f0 < frequency[band][-1]:
             raise MeasError(f"no usable pole pair: the pair at {f0 / 1e6:.4g} MHz lies "
                             f"outside {PAIR_BAND[0] / 1e6:g} to {PAIR_BAND[1] / 1e6:g} MHz")
+        if lowest_real is not None and lowest_real < f0:
+            raise MeasError(f"no usable pole pair: a real pole at {lowest_real / 1e6:.4g} MHz lies "
+                            f"below the pair at {f0 / 1e6:.4g} MHz, so no pair leads the response")
         return f0, q
     raise MeasError(f"no usable pole pair: no order up to {PAIR_ORDERS[-2]} gives a complex "
                     f"pole within {100 * PAIR_RESIDUAL:.2g}% rms (misfits {', '.join(misfits)})")
@@ -378,34 +300,8 @@ def nonzero(name, common):
     return common
 
 
-def input_current(outputs):
-    """2 bs - ap: the input copies of the follower alone, times the common input pole.
-
-    bs = Iin - bp and ap = Iin - 2 bp, so the band-pass terms cancel and
-    only OTA2's leg mismatch is left, which moves the s term (Q) alone. The
-    sum lp + bp + hp also holds OTA3's lp and hp copies, whose gain mismatch
-    lands on the constant term and moves the fitted f0 by half of it.
-    """
-    return nonzero("2 bs - ap", 2.0 * outputs["bs"] - outputs["ap"])
-
-
 def output_sum(outputs):
     return nonzero("lp + bp + hp", outputs["lp"] + outputs["bp"] + outputs["hp"])
-
-
-def fit(frequency, outputs):
-    """Fitted f0 and Q of bp/(2 bs - ap), starting from the |hp| = |lp| crossing.
-
-    bp comes from OTA2's fast legs, whose poles sit far above f0, while the lp
-    copy of the drawn core carries a pole of its own near 25 MHz at tt, which
-    a fit of lp would take for a third root. Dividing by s turns the
-    band-pass ratio into the low-pass form that fit_biquad takes, with the
-    same denominator.
-    """
-    start = ratio_crossing(frequency, outputs["lp"], outputs["hp"])
-    bandpass = outputs["bp"] / input_current(outputs)
-    f0, q, _ = fit_biquad(frequency, bandpass / (1j * frequency / start), start)
-    return f0, q
 
 
 def measure(frequency, outputs):

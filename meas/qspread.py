@@ -5,7 +5,7 @@
 import sys
 
 from meas import MeasError, print_figures, read_wrdata, resolve
-from meas.acfit import fit, read_ac
+from meas.acfit import pole_pair, read_ac
 
 # q_set 2 is the setting of 1, against which the others are held
 CODES     = (16, 48)
@@ -30,7 +30,7 @@ def read_code(path):
 
 def run_f0(code, setting):
     frequency, outputs = read_ac(resolve(f"ac_{code}_q{setting}.dat"))
-    return fit(frequency, outputs)[0]
+    return pole_pair(frequency, outputs)[0]
 
 
 # ============================================================================

@@ -24,6 +24,8 @@ module cal_ctrl (
     localparam logic [4:0] SWAP_PHASE   = 5'd18;
     localparam logic [4:0] DECIDE_PHASE = 5'd26;
     localparam logic [5:0] MID_CODE     = 6'b100000;
+    localparam logic [5:0] RAISE_FROM   = 6'd18;
+    localparam logic [5:0] RAISE_EVERY  = 6'd6;
 
     logic [1:0] arm_sync;
     logic       armed;
@@ -50,6 +52,19 @@ module cal_ctrl (
     end
 
     assign armed = arm_sync[1];
+
+    // ------------------------------------------------------------------------
+    // Code raise after the last trial
+    // ------------------------------------------------------------------------
+    // The core's pole rises above gm/C with OTA2's delay, which grows as the
+    // code falls, and the replica has no damping path to see it. One code is
+    // added for every six above 18, saturating at 63.
+    function automatic logic [5:0] raised(input logic [5:0] found);
+        logic [6:0] sum;
+        sum = {1'b0, found};
+        if (found > RAISE_FROM) sum = sum + {1'b0, (found - RAISE_FROM) / RAISE_EVERY};
+        return (sum > 7'd63) ? 6'd63 : sum[5:0];
+    endfunction
 
     // ------------------------------------------------------------------------
     // Search state
@@ -79,6 +94,7 @@ module cal_ctrl (
             if (trial == 6'd1) begin
                 busy_next = 1'b0;
                 done_next = 1'b1;
+                code_next = raised(cmp_high ? code & ~trial : code);
             end
         end
     end

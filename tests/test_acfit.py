@@ -78,14 +78,6 @@ def test_ideal_biquad(write_ac, q):
     assert figures["ap_phase_deg"] == pytest.approx(-180.0, abs=0.5)
 
 
-@pytest.mark.parametrize("q", [1.0, 2.0, 0.5])
-def test_ideal_biquad_output_fit(q):
-    frequency = sweep()
-    f0, q_fit = acfit.fit(frequency, biquad(frequency, 10e6, q))
-    assert f0 == pytest.approx(10e6, rel=0.005)
-    assert q_fit == pytest.approx(q, rel=0.005)
-
-
 def test_twenty_mhz_reads_twenty(write_ac):
     frequency = sweep(2e6, 200e6)
     figures = acfit.measure_file(write_ac(frequency, vectors(biquad(frequency, 20e6, 1.0))))
@@ -234,18 +226,6 @@ def test_pole_pair_scales_with_f0(scale):
     assert f0 == pytest.approx(10e6 * scale, rel=1e-4)
 
 
-def test_pair_and_output_fit_part_with_vcm_pickup():
-    # a fraction of bp returned into the pin current's copies moves the
-    # output fit, while the outputs' own pair stays
-    frequency = sweep()
-    outputs = biquad(frequency, 10e6, 1.0)
-    outputs["bs"] = outputs["bs"] + 0.05 * outputs["lp"]
-    f0, _ = acfit.pole_pair(frequency, outputs)
-    fitted, _ = acfit.fit(frequency, outputs)
-    assert f0 == pytest.approx(10e6, rel=1e-4)
-    assert abs(fitted / f0 - 1.0) > 0.005
-
-
 def test_noisy_response_rejected():
     frequency = sweep()
     outputs = biquad(frequency, 10e6, 1.0)
@@ -279,8 +259,8 @@ def test_slow_damping_path_rejected():
     # 4 ns in OTA2 at Q = 0.5 leaves one real pole below a complex pair
     frequency = sweep()
     outputs = core(frequency, 10e6, 0.5, delays=(0.0, 4e-9, 0.0), leads=(0.0, 0.0))
-    with pytest.raises(MeasError, match="alone below"):
-        acfit.fit(frequency, outputs)
+    with pytest.raises(MeasError, match="lies below the pair"):
+        acfit.pole_pair(frequency, outputs)
 
 
 def filtered(outputs, transfer):
@@ -291,36 +271,20 @@ def filtered(outputs, transfer):
     """
     common = outputs["lp"] + outputs["bp"] + outputs["hp"]
     lp, bp = outputs["lp"] * transfer, outputs["bp"] * transfer
-    return {"lp": lp, "bp": bp, "hp": common - bp - lp, "bs": common - bp, "ap": common - 2.0 * bp}
-
-
-@pytest.mark.parametrize("q", [0.5, 2.0])
-def test_second_resonance_rejected(q):
-    frequency = sweep()
-    x = 1j * frequency / 20e6
-    outputs = filtered(biquad(frequency, 10e6, q), 1.0 / (1.0 + x + x * x))
-    with pytest.raises(MeasError, match="another root"):
-        acfit.fit(frequency, outputs)
+    return {"lp": lp, "bp": bp, "hp": common - bp - lp, "bs": common - bp, "ap": common - 2.0 * bp,
+            "in": outputs["in"]}
 
 
 def test_real_pole_in_band_rejected():
     frequency = sweep()
     outputs = filtered(biquad(frequency, 10e6, 1.0), 1.0 / (1.0 + 1j * frequency / 5e6))
-    with pytest.raises(MeasError, match="alone below"):
-        acfit.fit(frequency, outputs)
+    with pytest.raises(MeasError, match="no usable pole pair|no settled pole pair"):
+        acfit.pole_pair(frequency, outputs)
 
 
 # ============================================================================
 # Wrong signs
 # ============================================================================
-
-def test_flipped_bandpass_rejected():
-    frequency = sweep()
-    outputs = biquad(frequency, 10e6, 1.0)
-    outputs["bp"] = -outputs["bp"]
-    with pytest.raises(MeasError):
-        acfit.fit(frequency, outputs)
-
 
 def test_flipped_allpass_not_180():
     frequency = sweep()
@@ -329,11 +293,6 @@ def test_flipped_allpass_not_180():
     phase = acfit.allpass_phase(frequency, flipped / acfit.output_sum(outputs), 10e6)
     assert -360.0 < phase <= 0.0
     assert abs(phase + 180.0) > 90.0
-
-    # the flipped all-pass also spoils the input copy 2 bs - ap, so the fit stops
-    outputs["ap"] = flipped
-    with pytest.raises(MeasError):
-        acfit.fit(frequency, outputs)
 
 
 # ============================================================================
@@ -439,11 +398,3 @@ def test_lowpass_copy_leaves_f0(write_ac, copy):
     figures = acfit.measure_file(write_ac(frequency, vectors(outputs)))
     assert figures["f0_mhz"] == pytest.approx(10.0, rel=0.001)
     assert figures["q_bp"] == pytest.approx(1.0, rel=0.002)
-
-
-def test_vanishing_input_copy_fails(write_ac):
-    frequency = np.logspace(6, 8, 161)
-    outputs = biquad(frequency, 10e6, 1.0)
-    outputs["ap"] = 2.0 * outputs["bs"]
-    with pytest.raises(MeasError, match="2 bs - ap vanishes"):
-        acfit.fit(frequency, outputs)

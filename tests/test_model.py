@@ -130,9 +130,18 @@ def test_sensitivities_of_ideal_biquad():
 @pytest.mark.parametrize("target", [0.2, 9.5, 26.0, 26.7, 31.99, 32.0, 47.3, 62.9])
 def test_search_ends_at_floor(target):
     code = search.search(lambda trial: trial > target)
-    assert code == math.floor(target)
-    assert search.running_point(code) - target == pytest.approx(math.floor(target) + 0.5 - target)
-    assert abs(search.running_point(code) - target) <= 0.5
+    assert code == search.raised(math.floor(target))
+    if target < 19:
+        assert search.running_point(code) - target == pytest.approx(math.floor(target) + 0.5 - target)
+        assert abs(search.running_point(code) - target) <= 0.5
+
+
+@pytest.mark.parametrize("found, final", [
+    (0, 0), (18, 18), (19, 19), (23, 23), (24, 25), (27, 28), (29, 30), (30, 32),
+    (41, 44), (42, 46), (57, 63), (62, 63), (63, 63),
+])
+def test_raise_after_search(found, final):
+    assert search.raised(found) == final
 
 
 def test_search_trial_order():
@@ -144,6 +153,12 @@ def test_search_trial_order():
 def test_search_rails():
     assert search.search(lambda trial: True) == 0
     assert search.search(lambda trial: False) == 63
+
+
+def test_search_trials_see_no_raise():
+    trials = []
+    search.search(lambda trial: trials.append(trial) or trial > 41.3)
+    assert trials == [32, 48, 40, 44, 42, 41]
 
 
 # ============================================================================
@@ -191,7 +206,7 @@ def reading_model(threshold):
 def test_comparator_threshold_moves_the_code(threshold, offset, code):
     # the decision at 42 is +0.6 mV, so a threshold of 2.9 mV keeps the bit
     assert cubic_decision(42) == pytest.approx(0.6e-3, abs=1e-6)
-    assert reading_model(threshold).calibrate(offset) == code
+    assert reading_model(threshold).calibrate(offset) == search.raised(code)
 
 
 # ============================================================================

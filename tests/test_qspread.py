@@ -6,7 +6,8 @@ import pytest
 from meas import qspread
 from test_acfit import biquad, sweep, vectors
 
-Q_OF_SETTING = {0: 0.5, 1: 0.71, 2: 1.0, 3: 2.0}
+# a Q of exactly 0.5 is a double real pole, which no pair reading takes
+Q_OF_SETTING = {0: 0.55, 1: 0.71, 2: 1.0, 3: 2.0}
 REFERENCE_F0 = {16: 8e6, 48: 12e6}
 
 

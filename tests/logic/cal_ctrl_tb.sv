@@ -50,6 +50,7 @@ module cal_ctrl_tb;
     // ------------------------------------------------------------------------
     logic [5:0] trial_code [0:5];
     logic [5:0] model_result;
+    logic [5:0] model_final;
 
     task automatic model_search(input real t);
         logic [5:0] decided;
@@ -61,7 +62,17 @@ module cal_ctrl_tb;
             if (!(running_point(trial, 1'b0) > t)) decided = trial;
         end
         model_result = decided;
+        model_final  = raised_code(decided);
     endtask
+
+    // one code more for every six above 18, at most 63
+    function automatic logic [5:0] raised_code(input logic [5:0] found);
+        int value;
+        value = int'(found);
+        if (value > 18) value = value + (value - 18) / 6;
+        if (value > 63) value = 63;
+        return 6'(value);
+    endfunction
 
     function automatic int floor_code(input real t);
         int value;
@@ -79,7 +90,7 @@ module cal_ctrl_tb;
         if (n < FIRST_TRIAL)
             return {6'd32, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
         if (n >= DONE_CLOCK)
-            return {model_result, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
+            return {model_final, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
         trial_index = (n - FIRST_TRIAL) / TRIAL;
         phase       = (n - FIRST_TRIAL) % TRIAL;
         return {trial_code[trial_index], 1'b0, 1'b1,
@@ -161,8 +172,8 @@ module cal_ctrl_tb;
             last = now;
         end
 
-        if (code !== model_result)
-            fail($sformatf("%s: code %0d, expected %0d", how, code, model_result));
+        if (code !== model_final)
+            fail($sformatf("%s: code %0d, expected %0d", how, code, model_final));
         if (done_rise != DONE_CLOCK)
             fail($sformatf("%s: cal_done rose at clock %0d, expected %0d", how, done_rise, DONE_CLOCK));
         if (strobe_rise.size() != 6 || strobe_fall.size() != 6 || rst_fall.size() != 6
