@@ -210,10 +210,10 @@ def pole_pair(frequency, outputs):
 
     The outputs are divided by the pin current, so the input node's own pole
     drops out, and one common denominator is fitted to the three by vector
-    fitting. The order is the lowest that meets the residual, since spare
-    poles split the pair, and the next order must find the same pair. The
-    pair is the complex pole nearest the |hp| = |lp| crossing, and no real
-    pole of weight may lie below it.
+    fitting. The order is the lowest that meets the residual and that the
+    next order confirms, since spare poles split the pair. The pair is the
+    complex pole nearest the |hp| = |lp| crossing, and no real pole of
+    weight may lie below it.
     """
     band = (frequency >= PAIR_BAND[0]) & (frequency <= PAIR_BAND[1])
     needed = 2 * PAIR_ORDERS[-1]
@@ -224,28 +224,37 @@ def pole_pair(frequency, outputs):
     responses = [nonzero(name, outputs[name][band]) / current for name in PAIR_OUTPUTS]
     near = ratio_crossing(frequency, outputs["lp"], outputs["hp"])
 
-    misfits = []
+    fits = {}
+
+    def fitted(order):
+        if order not in fits:
+            fits[order] = pole_pair_at(frequency[band], responses, order, near)
+        return fits[order]
+
+    unsettled = None
     for order, check in zip(PAIR_ORDERS, PAIR_ORDERS[1:]):
-        f0, q, lowest_real, misfit = pole_pair_at(frequency[band], responses, order, near)
-        misfits.append(f"{100 * misfit:.2g}%")
+        f0, q, lowest_real, misfit = fitted(order)
         if f0 is None or misfit > PAIR_RESIDUAL:
             continue
-        f0_check, q_check, _, _ = pole_pair_at(frequency[band], responses, check, near)
+        f0_check, q_check, _, _ = fitted(check)
         if f0_check is None or abs(f0_check / f0 - 1.0) > PAIR_AGREEMENT \
                 or abs(q_check / q - 1.0) > 10 * PAIR_AGREEMENT:
-            raise MeasError(f"no settled pole pair: order {order} gives {f0 / 1e6:.5g} MHz "
-                            f"and Q {q:.4g}, order {check} "
-                            + ("no complex pole" if f0_check is None
-                               else f"{f0_check / 1e6:.5g} MHz and Q {q_check:.4g}"))
+            unsettled = (f"order {order} gives {f0 / 1e6:.5g} MHz and Q {q:.4g}, order {check} "
+                         + ("no complex pole" if f0_check is None
+                            else f"{f0_check / 1e6:.5g} MHz and Q {q_check:.4g}"))
+            continue
         if not frequency[band][0] < f0 < frequency[band][-1]:
             raise MeasError(f"no usable pole pair: the pair at {f0 / 1e6:.4g} MHz lies "
                             f"outside {PAIR_BAND[0] / 1e6:g} to {PAIR_BAND[1] / 1e6:g} MHz")
-        if lowest_real is not None and lowest_real < f0:
+        if lowest_real is not None:
             raise MeasError(f"no usable pole pair: a real pole at {lowest_real / 1e6:.4g} MHz lies "
                             f"below the pair at {f0 / 1e6:.4g} MHz, so no pair leads the response")
         return f0, q
+    if unsettled:
+        raise MeasError(f"no settled pole pair: {unsettled}")
+    misfits = ", ".join(f"{100 * fitted(order)[3]:.2g}%" for order in PAIR_ORDERS[:-1])
     raise MeasError(f"no usable pole pair: no order up to {PAIR_ORDERS[-2]} gives a complex "
-                    f"pole within {100 * PAIR_RESIDUAL:.2g}% rms (misfits {', '.join(misfits)})")
+                    f"pole within {100 * PAIR_RESIDUAL:.2g}% rms (misfits {misfits})")
 
 
 # ============================================================================

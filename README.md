@@ -1,6 +1,6 @@
 # llanotune
 
-Llanotune is a self-calibrating current-mode universal biquad for the analog baseband of a low-IF receiver, on SKY130 (sky130_fd_pr devices). One input current gives low-pass, band-pass, high-pass, notch and all-pass output currents. The pole frequency is 10 MHz and is set at every reset release by an on-chip calibration: two replica OTAs, twins of the two integrating OTAs, measure gm/C against the clock and two reference levels, a StrongARM comparator judges them, and a successive-approximation search sets a 6-bit code that scales the bias of every OTA together.
+Llanotune is a self-calibrating current-mode universal biquad for the analog baseband of a low-IF receiver, on SKY130 (sky130_fd_pr devices). One input current gives low-pass, band-pass, high-pass, notch and all-pass output currents. The pole frequency is 10 MHz and is set at every reset release by an on-chip calibration: two replica OTAs, twins of the two integrating OTAs, measure gm/C against the clock and two reference levels, a StrongARM comparator judges them, and a successive-approximation search sets a 6-bit code that scales the bias of every OTA together. The logic raises the code it found by one for every six codes above 18, because OTA2's delay lifts the pole above the replica's reading most at low codes.
 
 OTA1, OTA3, the lp and hp outputs and the replica OTAs are one matched cell: a degenerated lvt NMOS pair folded into two PMOS sources, with side b reaching the output through its fold cascode and side a through one nfet_01v8 mirror, so no PMOS ratio sits in the gain. lp and hp are twins of OTA3 on v2 (hp with its inputs swapped), so both sides of a pair reach every output. OTA_in and OTA2 are a small fast cell with push-pull legs; OTA2's Q-select diode units steer their current to vss when not selected. The phase leads in series with C1 and C2 are PMOS devices in triode, gated from a diode at vcm that follows the calibrated current. Every OTA takes vcmi as its reference, which reaches vcm through a triode PMOS of about 1 Mohm onto 3.8 pF, so the load current that returns into the vcm pin stays outside the filter's loop.
 
@@ -86,6 +86,7 @@ The following commands do all the set-up and running on a machine with the tools
 | `make extracted` | extracts the drawn core through signoff/core.toml and merges its parallel fingers into build/extracted/core_reduced.spice, the netlist that the whole-circuit benches simulate |
 | `make picture` | remakes doc/layout-core.png from that GDS |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI; results are in doc/crossings.rst |
+| `make loop-crossings` | runs the whole loop with typical, slow and fast transistors at every crossing of 1.7, 1.8 and 1.9 V with −40, 27 and 85 °C (27 runs on 6 processes), outside CI; results are in doc/crossings.rst |
 | `make netlists` | types out the generated netlists (bias_dac, ota_core_fast, core) |
 | `make flow` | takes cal_ctrl through the kit's stock OpenROAD flow on sky130hd into build/flow, at the slow and fast Liberty corners with a 5% derate at 50 MHz, and prints the violation count and the worst setup and hold slack; the flow's own LVS step is left out, because its deck cannot read a resistor of the standard cells' CDL |
 | `make curves` | runs the loop bench at tt for the four Q settings and the noise bench at tt and ss_hot, and draws doc/plots/responses.png and doc/plots/noise.png with their captions (needs matplotlib, outside CI) |
