@@ -39,35 +39,35 @@ noise current density, integrated over 20 MHz at 85 °C (4kT·B = 3.96e-13 A²/S
 and is referred to the input with the weight of the node where it enters
 (Llanotune architecture, section 5.4): 1 at v1, 2.33 at v2 (the mean of
 k² + (f/f0)² up to 2·f0 at k = 1) and 2.87 for the lp cell's own devices (the
-mean of 1/|H_LP|²). The lp cell is a twin of OTA3 with its inputs swapped, so
-OTA3 enters at v1 alone. γ is 0.75 for a degenerated pair and 0.85 for a
+mean of the inverse squared low-pass magnitude). The lp cell is a twin of
+OTA3 with its inputs swapped, so OTA3 enters at v1 alone. γ is 0.75 for a degenerated pair and 0.85 for a
 mirror device in strong inversion.
 
 The following table gives the budget per source with every device between each
 pair and lp counted. Tail and DAC line noise is common to both sides of a
 balanced output and cancels at the pin, so it is left out.
 
-=========================================  =====  =====  ======  ======  =====  ========  ========
-Source                                     Count  gm/ID  I (uA)  gm      Weight nA, hand  measured
-=========================================  =====  =====  ======  ======  =====  ========  ========
-OTA_in pair                                2      \      12      61 uS   1      6.0       \-
-OTA_in diode lines and feeders             4      6      12      72 uS   1      9.8       \-
-OTA_in feedback copy                       2      6      12      72 uS   1      7.0       \-
-OTA_in copy into v1                        2      6      12      72 uS   1      7.0       \-
-OTA2 pair                                  2      \      12      61 uS   1      6.0       \-
-OTA2 diode lines and feeders               4      6      12      72 uS   1      9.8       \-
-OTA2 copy into v1                          2      6      12      72 uS   1      7.0       \-
-OTA1 pair                                  2      \      12      61 uS   2.33   9.2       \-
-OTA1 fold sources                          2      5      18      90 uS   2.33   11.9      \-
-OTA1 output mirror                         2      6      6       36 uS   2.33   7.5       \-
-OTA3 pair                                  2      \      12      61 uS   1      6.0       \-
-OTA3 fold sources                          2      5      18      90 uS   1      7.8       \-
-OTA3 output mirror                         2      6      6       36 uS   1      4.9       \-
-lp cell pair                               2      \      12      61 uS   2.87   10.2      \-
-lp cell fold sources                       2      5      18      90 uS   2.87   13.2      \-
-lp cell output mirror                      2      6      6       36 uS   2.87   8.3       \-
-Total                                                                                34.0      \-
-=========================================  =====  =====  ======  ======  =====  ========  ========
+=========================================  =====  =====  ======  ======  ======  ========  ========
+Source                                     Count  gm/ID  I (uA)  gm      Weight  nA, hand  measured
+=========================================  =====  =====  ======  ======  ======  ========  ========
+OTA_in pair                                2      \      12      61 uS   1       6.0       \-
+OTA_in diode lines and feeders             4      6      12      72 uS   1       9.8       \-
+OTA_in feedback copy                       2      6      12      72 uS   1       7.0       \-
+OTA_in copy into v1                        2      6      12      72 uS   1       7.0       \-
+OTA2 pair                                  2      \      12      61 uS   1       6.0       \-
+OTA2 diode lines and feeders               4      6      12      72 uS   1       9.8       \-
+OTA2 copy into v1                          2      6      12      72 uS   1       7.0       \-
+OTA1 pair                                  2      \      12      61 uS   2.33    9.2       \-
+OTA1 fold sources                          2      5      18      90 uS   2.33    11.9      \-
+OTA1 output mirror                         2      6      6       36 uS   2.33    7.5       \-
+OTA3 pair                                  2      \      12      61 uS   1       6.0       \-
+OTA3 fold sources                          2      5      18      90 uS   1       7.8       \-
+OTA3 output mirror                         2      6      6       36 uS   1       4.9       \-
+lp cell pair                               2      \      12      61 uS   2.87    10.2      \-
+lp cell fold sources                       2      5      18      90 uS   2.87    13.2      \-
+lp cell output mirror                      2      6      6       36 uS   2.87    8.3       \-
+Total                                                                            34.0      \-
+=========================================  =====  =====  ======  ======  ======  ========  ========
 
 The pairs alone add to 17.3 nA (46.2 dB). The mirrors that D1 keeps bring the
 total to 34.0 nA, a dynamic range of 40.3 dB at ss_hot, 3.7 dB short of the
@@ -91,7 +91,14 @@ comparator's 0.24% sigma in quadrature, leaves 0.58% sigma for a cell. The
 comparator's kick on its sampled inputs adds a systematic threshold on the
 replica's sum of 0.3 to 5.3 mV over the corners (model's sampled deck, scratch
 runs on the extracted core, 26 December), about 0.1% of f0 per millivolt,
-which the random budget leaves out.
+which the random budget leaves out. OTA2's delay adds a systematic term that
+the replica cannot see, k·ω0·(τ2 − τz1)/2, which the model bench puts at
++0.8% of f0 at ss_cold (code 41) and +6.0% at ff_cold (code 19) on the
+circuit of commit e2fb136 (``signoff sim`` at those corners, 26 December),
+before the logic's raise of the code (datasheet, section 5). After it the
+loop's calibrated f0 spans 9.79 to 10.19 MHz over the 27 crossings of
+supply, temperature and transistors without mismatch (loop crossings run
+named in the document on the crossings, extracted core).
 
 The following table gives the budget per gain-setting device of the matched
 cell. σ(I) is (gm/ID)·AVT/√(W·L), and a device's share of the cell's gm follows

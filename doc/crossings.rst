@@ -57,8 +57,90 @@ The comparator offset has no samples here, so the
 row holds the systematic offset to the specification's 2 mV on either side.
 ``make crossings`` runs the configuration. It is not part of CI.
 
-2 Run on the present cells
-==========================
+2 Whole loop at every crossing
+==============================
+
+crossings/loop.toml runs the loop bench on the extracted core with typical,
+slow and fast transistors, each with the passives that the locked corners give
+it, at every crossing of 1.7, 1.8 and 1.9 V with −40, 27 and 85 °C, and holds
+the calibrated f0 and Q to the specification's limits. ``make loop-crossings``
+runs it outside CI. The results below come from one run on 26 December 2026,
+
+``signoff run crossings/loop.toml -j 6``
+
+on the circuit of commit 7aec497, which took 1493 s of spec time and ended in
+SIGNOFF PASS. f0 and Q are the pole pair, read again from each run's AC file
+by meas/loop.py of commit 7f4a63a, which gives the values that the run
+printed. Each run simulates the core as the netlist of ``make extracted``
+(its cells.spice names it "core, extracted by the project"), though the run's
+table labels the rows as met on the schematic. The DAC, comparator, logic
+interface and kit cells are schematics.
+
+The following table gives the code in use, f0 in MHz and Q at each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 23 23 23
+
+   * - Transistors
+     - Temperature
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+   * - typical
+     - -40 °C
+     - 30, 10.043, 0.992
+     - 29, 10.001, 0.987
+     - 29, 10.128, 0.980
+   * - typical
+     - 27 °C
+     - 29, 9.936, 0.985
+     - 28, 9.847, 0.980
+     - 28, 9.920, 0.976
+   * - typical
+     - 85 °C
+     - 29, 9.912, 0.989
+     - 28, 9.820, 0.985
+     - 28, 9.883, 0.981
+   * - slow, high passives
+     - -40 °C
+     - 44, 9.997, 0.940
+     - 43, 9.940, 0.931
+     - 42, 9.876, 0.923
+   * - slow, high passives
+     - 27 °C
+     - 44, 9.930, 0.949
+     - 43, 9.883, 0.943
+     - 42, 9.832, 0.936
+   * - slow, high passives
+     - 85 °C
+     - 46, 9.997, 0.955
+     - 43, 9.788, 0.948
+     - 43, 9.851, 0.941
+   * - fast, low passives
+     - -40 °C
+     - 20, 10.190, 1.020
+     - 19, 10.016, 1.014
+     - 19, 10.110, 1.008
+   * - fast, low passives
+     - 27 °C
+     - 19, 9.964, 1.013
+     - 19, 10.042, 1.009
+     - 19, 10.114, 1.005
+   * - fast, low passives
+     - 85 °C
+     - 19, 9.981, 1.060
+     - 19, 10.052, 1.056
+     - 19, 10.115, 1.053
+
+f0 lies between 9.788 MHz (slow, 85 °C, 1.8 V) and 10.190 MHz (fast, −40 °C,
+1.7 V), 0.19 and 0.21 MHz inside the limits, and Q between 0.923 and 1.060. With
+slow transistors the code in use falls by one or two from 1.7 to 1.9 V, and
+at 85 °C it is 43 at 1.8 V where 1.7 V gives 46, which puts that crossing
+lowest. The fast transistors stay at code 19 except at −40 °C and 1.7 V.
+
+3 Block benches on the present cells
+====================================
 
 The results below come from one run on 25 December 2026 at 07:41 UTC on the
 cells of commit f13827e (the folded matched OTA, the steered fast cell, the
@@ -71,7 +153,7 @@ on replica_tracking. The core was simulated as its schematic (transistor
 netlists with junction areas, no wire loads), since the crossings
 configuration gives it no layout key. Nothing here is extracted.
 
-3 Rows on the present cells
+4 Rows on the present cells
 ===========================
 
 The following table gives each row at each crossing. A row is met unless it
@@ -165,7 +247,7 @@ takes up at the locked corners; its spread (-0.95 to -4.26%) is larger than
 at the locked corners because these crossings pair slow devices with typical
 or low passives.
 
-4 First light
+5 First light
 =============
 
 The results below come from one run on 25 December 2026 at 06:13 UTC,
@@ -182,7 +264,7 @@ left out and was not run. Every figure comes from the schematic (transistor
 netlists with junction areas and estimated wire loads). Nothing is drawn or
 extracted.
 
-4.1 Rows
+5.1 Rows
 --------
 
 The following table gives each row at each crossing. A row is met unless it is
@@ -290,7 +372,7 @@ the following table, in ns.
      - 1.99
      - 1.50
 
-4.2 Other figures
+5.2 Other figures
 -----------------
 
 The benches print more figures than their rows judge. The following table
@@ -341,7 +423,7 @@ gives those that show how far each block is from its limits.
      - 11.62
      - 10.94
 
-4.3 Findings
+5.3 Findings
 ------------
 
 gm_span_high misses at ff_hot_1v7 by 0.003. At code 63 the positive leg of

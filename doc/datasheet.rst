@@ -178,9 +178,10 @@ the others to a failed fit, which counts as a miss.
 f0 and Q are those of the pole pair that lp, bp and hp share against the
 current into the iin pin. meas/acfit.py fits one common denominator to the
 three ratios over 1 to 50 MHz by vector fitting, at the lowest even order that
-leaves under 0.01% rms, takes the complex pole nearest the |hp| = |lp|
-crossing, and requires the next order to give the same pair within 0.1% and Q
-within 1%. A real pole in the band below the pair leaves no value. The rows
+leaves under 0.01% rms and that the next order confirms within 0.1% in f0 and
+1% in Q, and takes the complex pole nearest the frequency where hp and lp are
+equal in magnitude. A real pole in the band below the pair whose fraction
+peaks at over a tenth of the pair's leaves no value. The rows
 f0_slow_cold_1v9, f0_slow_hot_1v9 and f0_slow_room_1v7 run the loop bench with
 slow transistors and high passives at −40 °C and 1.9 V, 85 °C and 1.9 V, and
 27 °C and 1.7 V, crossings of supply and temperature that the five corners
@@ -195,6 +196,21 @@ flow of section 10, whose slow and fast corners are Liberty views of the kit.
 Calibration takes 165 clocks from reset release, six trials of 27 clocks and
 three clocks of start and finish, which is 3.3 µs at 50 MHz. The whole-circuit
 loop bench measures 3.29 µs from release to cal_done at every corner.
+
+The search ends at the largest code whose trial the replica reads low. In the
+same clock the logic raises that code by one for every six codes above 18,
+and cal_done then turns the half-LSB leg on. The raise takes up the part of
+the core's pole that the replica cannot see. OTA2's delay lifts the pole above
+gm/C by k·ω0·(τ2 − τz1)/2, and τ2 falls from about 3.2 ns at code 16 to
+1.6 ns at code 48, so the term is 6.0% at ff_cold (code 19) and 0.8% at
+ss_cold (code 41) in the model bench on the circuit before the raise (note on
+the calibrated pole pair), while the replica integrator has no damping path. The following table gives the code in use for codes that the
+search reaches.
+
+===================  ==  ==  ==  ==  ==  ==  ==  ==  ==
+Code found           18  19  24  27  30  39  41  42  57
+Code in use          18  19  25  28  32  42  44  46  63
+===================  ==  ==  ==  ==  ==  ==  ==  ==  ==
 
 The following table gives the codes that the calibration reaches and the
 fitted pole frequency and Q after it, with the pole frequency at code 32 before
@@ -233,25 +249,26 @@ held.
    :width: 100%
 
    Output currents and all-pass phase at tt for the four Q settings, from the
-   loop bench with ``--at q_set=N --at rs_vcm=100`` on the extracted core
-   (runs of tools/plot_responses.py named in plots/responses.txt, code 27 in
-   every run).
+   loop bench with ``--at q_set=N --at rs_vcm=100 --at vdd=1.8 --at temp=27``
+   on the extracted core (runs of tools/plot_responses.py named in
+   plots/responses.txt, code 28 in every run).
 
-The following table gives the loop bench's fit at each setting of q_sel in
-these runs.
+The following table gives the loop bench's pole pair at each setting of q_sel
+in these runs.
 
 =================  ============  ============  ===================================================
-q_sel (sized for)  f0 (MHz)      Q             Fit
+q_sel (sized for)  f0 (MHz)      Q             Pole pair
 =================  ============  ============  ===================================================
-00 (0.5)           \-            \-            a real root at 5.42 MHz lies alone below the pair
-01 (0.71)          11.1          0.648         fitted
-10 (1)             9.77          0.983         fitted
-11 (2)             9.44          2.09          fitted
+00 (0.5)           \-            \-            not settled: orders 10 and 12 give 19.7 and 7.29 MHz
+01 (0.71)          \-            \-            not settled: orders 10 and 12 give 11.0 and 10.6 MHz
+10 (1)             9.85          0.980         fitted
+11 (2)             9.58          2.08          fitted
 =================  ============  ============  ===================================================
 
-At 00 the response is not a clean second-order shape, and the fit of the loop
-bench gives no value. At 01 the fit finds a pair at 11.1 MHz with a Q of
-0.648, so neither of the two lower settings gives the Q for which its diode
+At 00 and 01 the response is not a clean second-order shape, and the pole
+pair that one order of the fit finds moves at the next, so the loop bench
+gives no value. At 01 the fit of order 10 finds a pair at 11.0 MHz with a Q of
+0.64, so neither of the two lower settings gives the Q for which its diode
 units were sized. OTA2's delay at those settings is 3.5 to 7.5 ns at
 code 16 (the diode units that q_sel switches load its lines), which the C1
 lead does not follow. This is the pending row f0_q_spread; the fast cell with

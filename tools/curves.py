@@ -20,6 +20,7 @@ from meas import MeasError, read_wrdata  # noqa: E402
 
 CONFIG          = "signoff/llanotune.toml"
 OUTPUTS         = ("lp", "bp", "hp", "bs", "ap")
+AC_VECTORS      = OUTPUTS + ("in",)
 PARALLEL_RUNS   = 2
 RUN_TIMEOUT_S   = 3600
 
@@ -82,8 +83,11 @@ class Run:
 # ============================================================================
 
 def read_ac(path):
-    """Frequency and the five complex output currents of the loop bench's AC file."""
-    frequency, values = read_wrdata(path, len(OUTPUTS), complex_values=True)
+    """Frequency and the five complex output currents of the loop bench's AC file.
+
+    The file's last vector, the current into the iin pin, is not plotted.
+    """
+    frequency, values = read_wrdata(path, len(AC_VECTORS), complex_values=True)
     if np.any(frequency <= 0.0) or np.any(np.diff(frequency) <= 0.0):
         raise MeasError(f"{path}: frequency column is not positive and rising")
     return frequency, {name: values[:, index] for index, name in enumerate(OUTPUTS)}

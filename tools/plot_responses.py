@@ -13,6 +13,8 @@ from model.decks import conditions
 
 Q_SETTINGS  = {0: 0.5, 1: 0.71, 2: 1.0, 3: 2.0}
 CORNER      = "tt"
+CORNER_VDD  = 1.8
+CORNER_TEMP = 27
 F_LOW       = 1e6
 F_HIGH      = 100e6
 DB_RANGE    = (-40.0, 12.0)
@@ -30,10 +32,13 @@ def folder(build, q_set):
 
 def collect(build, run_benches):
     if run_benches:
-        # The loop bench also carries rows with a stiff vcm source. Naming the
-        # bench's own source impedance keeps signoff sim to that one run.
+        # The loop bench also carries rows with a stiff vcm source and rows at
+        # other supplies and temperatures. Naming the bench's own source
+        # impedance and the corner's supply and temperature keeps signoff sim
+        # to that one run.
         source = f"{conditions()['rs_vcm']:g}"
-        jobs = [(command("loop", CORNER, folder(build, q), {"q_set": q, "rs_vcm": source}),
+        at = {"rs_vcm": source, "vdd": CORNER_VDD, "temp": CORNER_TEMP}
+        jobs = [(command("loop", CORNER, folder(build, q), {"q_set": q, **at}),
                  f"{folder(build, q)}.log")
                 for q in Q_SETTINGS]
         runs = simulate_all(jobs)
@@ -133,8 +138,8 @@ def caption(results, png, path):
         f"Date:    {today()}",
         "",
         "The loop bench's rows are written for the Q setting of 1, so a run at another",
-        "setting can miss them, and its band-pass fit can fail at the lower Q settings",
-        "while the AC data is complete. f0 and Q are the bench's band-pass fit where it",
+        "setting can miss them, and its pole-pair fit can fail at the lower Q settings",
+        "while the AC data is complete. f0 and Q are the bench's pole pair where it",
         "printed them.",
         "",
         "Runs:",
