@@ -77,7 +77,7 @@ vcalp, vcaln                input      vcm ± 15.8 mV        calibration input, 
 ibias                       input      10 µA at 27 °C       master bias, proportional to absolute temperature
 clk                         input      50 MHz               calibration clock
 rst_n                       input      logic                active low; the search starts at its release
-q_sel1, q_sel0              input      logic                Q of 1 at 10, raised at 11 (2.09 at tt, section 6); 00 and 01 below
+q_sel1, q_sel0              input      logic                Q of 1 at 10, raised at 11 (2.08 at tt, section 6); 00 and 01 below
 cal_bypass, code_in5..0     input      logic                hold code_in in place of the search result
 cal_done, code5..0          output     logic                calibration finished, code in use
 ==========================  =========  ===================  ======================================================================
@@ -140,8 +140,9 @@ impedance, which the source works into, is given in the following table
 (zin bench at tt with code 26 held through cal_bypass, extracted core, the
 testbench's own 1 MΩ and 0.2 pF taken off; ``signoff sim signoff/llanotune.toml
 zin --corner tt --samples 0 -j 1`` on 26 December on the circuit of the CI
-run named in section 4). A source of 1 MΩ in parallel with 0.2 pF, as the benches
-assume, takes under 1% of the input current up to 100 kHz and 1.4% at 1 MHz.
+run of commit 294de70, whose analog blocks this revision keeps). A source of
+1 MΩ in parallel with 0.2 pF, as the benches assume, takes under 1% of the
+input current up to 100 kHz and 1.4% at 1 MHz.
 A source of 100 kΩ in parallel with 1 pF takes about 9% at 1 MHz, and the
 outputs fall by as much.
 
@@ -161,10 +162,10 @@ Frequency        Magnitude (kΩ)    Phase (deg)
 The table below gives every row at every corner, with its limit, its smallest
 margin over the corners and samples (negative where missed), and the source of
 its figures. It is typed out by tools/datasheet_tables.py from the CI run of
-commit 294de70 (``bash .ci/run`` on a clean clone with an empty HOME, 26
+commit 986fcbd (``bash .ci/run`` on a clean clone with an empty HOME, 26
 December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN
-for signoff/llanotune.toml with every planted fault caught, 47.6 minutes of
-wall time and 331 minutes of CPU time on 8 cores). The comparator's offset is
+for signoff/llanotune.toml with every planted fault caught, 55.9 minutes of
+wall time and 406 minutes of CPU time on 8 cores). The comparator's offset is
 the sigma of 30 samples at tt. Extracted means the drawn core extracted with capacitance only,
 its parallel fingers merged with their count kept, with the DAC, comparator,
 logic interface and kit cells as schematics. Schematic means a block bench on
@@ -204,35 +205,39 @@ the core's pole that the replica cannot see. OTA2's delay lifts the pole above
 gm/C by k·ω0·(τ2 − τz1)/2, and τ2 falls from about 3.2 ns at code 16 to
 1.6 ns at code 48, so the term is 6.0% at ff_cold (code 19) and 0.8% at
 ss_cold (code 41) in the model bench on the circuit before the raise (note on
-the calibrated pole pair), while the replica integrator has no damping path. The following table gives the code in use for codes that the
-search reaches.
+the calibrated pole pair), while the replica integrator has no damping path.
+The following table gives the code in use for codes that the search reaches.
 
 ===================  ==  ==  ==  ==  ==  ==  ==  ==  ==
 Code found           18  19  24  27  30  39  41  42  57
 Code in use          18  19  25  28  32  42  44  46  63
 ===================  ==  ==  ==  ==  ==  ==  ==  ==  ==
 
-The following table gives the codes that the calibration reaches and the
-fitted pole frequency and Q after it, with the pole frequency at code 32 before
-it, from the loop bench of the CI run of commit 294de70 (extracted core, no
-mismatch).
+The following table gives the codes in use after calibration and the pole
+frequency and Q after it, with the pole frequency at code 32 before it, from
+the loop bench of the CI run of commit 986fcbd (extracted core, no mismatch).
 
 .. include:: results_calibration.rst
 
 The code sets f0 for the supply and temperature at the reset. Held at its
 code, f0 moves when the temperature or the supply moves afterwards: at code
-32 it is 1.1% lower at ss_cold than at ss_hot, and 2.9% higher at ff_cold than
+32 it is 1.1% lower at ss_cold than at ss_hot, and 2.7% higher at ff_cold than
 at ff_hot (table above, each pair at one supply). A code found at ss_hot
-(9.71 MHz) would therefore give about 9.6 MHz at −40 °C, at the edge of the
-±4% window, and a move of the supply adds to this, so the chip is reset after
-such a change.
+(10.00 MHz) would therefore give about 9.9 MHz at −40 °C, and one found at
+ff_hot (10.12 MHz) about 10.4 MHz at −40 °C, at the edge of the ±4% window. A
+move of the supply adds to this, so the chip is reset after such a change.
 
 Before calibration the code is 32. Across the corners the pole frequency at
-code 32 spreads over 8.45 to 13.62 MHz (a ratio of 1.61), and after
-calibration over 9.71 to 10.22 MHz (5.2%). With mismatch, six samples at each
-corner gave 9.53 to 10.27 MHz on all 30 samples, 2 of them below 9.6 MHz
-(sample 2 at ss_cold and sample 4 at ss_hot) (results table, row
-f0_calibrated). With vcm from 1 mΩ in place of 100 Ω the calibration reaches
+code 32 spreads over 8.38 to 13.42 MHz (a ratio of 1.60), and after
+calibration over 9.85 to 10.12 MHz (2.7%). With mismatch, six samples at each
+corner gave 9.66 to 10.17 MHz, all 30 within the limits (results table, row
+f0_calibrated). With slow transistors at −40 °C and 1.9 V, at 85 °C and 1.9 V
+and at 27 °C and 1.7 V the loop reaches codes 42, 43 and 44 and 9.88, 9.85 and
+9.93 MHz (rows f0_slow_cold_1v9, f0_slow_hot_1v9 and f0_slow_room_1v7). Over
+all 27 crossings of 1.7, 1.8 and 1.9 V with −40, 27 and 85 °C for typical,
+slow and fast transistors, f0 lies between 9.79 and 10.19 MHz and Q between
+0.92 and 1.06 (``make loop-crossings``, document on the crossings, section 2).
+With vcm from 1 mΩ in place of 100 Ω the calibration reaches
 the same code at every corner (rows f0_vcm_stiff and q_vcm_stiff). The span of
 the DAC (gm at codes 0 and 63 against code 32) is in the results table. A code
 step is 2 to 3% of f0 at the fast corners, where the code reached is lowest,
@@ -292,9 +297,10 @@ not in these figures.
    from the noise bench on the extracted core (runs of tools/plot_noise.py
    named in plots/noise.txt).
 
-The input-referred noise integrated from 1 kHz to 20 MHz is 68.6 nA at tt,
-84.6 nA at ss_hot and 53.3 nA at ff_cold (noise bench of the CI run named in
-section 4, from its dr_db), against 67.9, 83.9 and 52.7 nA before the OTAs
+The input-referred noise integrated from 1 kHz to 20 MHz is 68.7 nA at tt,
+84.9 nA at ss_hot and 53.3 nA at ff_cold (noise bench of the CI run named in
+section 4, codes 28, 46 and 19), against 68.6, 84.6 and 53.3 nA at codes 27,
+42 and 19 before the raise of the code, 67.9, 83.9 and 52.7 nA before the OTAs
 took vcmi and 98.6, 124.6 and 74.5 nA with the class-A lp and hp taps of an
 earlier revision. The PMOS that feeds vcmi adds 0.85 nA at tt (its entry in
 the .noise table, budget document section 7). The dynamic range is the 3.54 µA rms
@@ -306,7 +312,7 @@ The following table gives the shares of the integrated input noise power by
 block at tt in the noise bench of the CI run of commit 0e3000e, before the
 OTAs took vcmi, with each device of the extracted core assigned to its block
 by the nets of its line in the reduced netlist. The shares were not computed
-again on this revision. Flicker noise is 30.0% of the total at tt in the CI
+again on this revision. Flicker noise is 31.2% of the total at tt in the CI
 run named in section 4, against 29.8% in that run.
 
 ==============================================  =====
@@ -332,8 +338,8 @@ attempts are in the notes on attempts 1 to 5 and on the dynamic range.
 8 Linearity
 ===========
 
-The THD row of the specification (1 MHz, 5 µA peak) reads 0.22% at tt, 0.21%
-at ss_cold, 0.14% at ss_hot, 0.58% at ff_cold and 0.24% at ff_hot in the CI
+The THD row of the specification (1 MHz, 5 µA peak) reads 0.20% at tt, 0.17%
+at ss_cold, 0.17% at ss_hot, 0.58% at ff_cold and 0.24% at ff_hot in the CI
 run named in section 4, with lp and hp from balanced twins of OTA3.
 
 The following table is the record of THD (harmonics 2 to 10) against the
@@ -438,13 +444,14 @@ move from one capacitor's level to the other's, and that charge is taken from
 the capacitor that they join. The copies also reach their new capacitor still
 carrying the old sign, so the second half of each ramp is shortened by twice
 the replica OTA's delay, taken as OTA1's effective delay at the trial code. At
-the model's code these ramps read 1.4 (ss_cold) to 10.1 mV (ff_cold) above the
-ramps deck in the CI run named in section 4, mostly because after the swap the
+the code found these ramps read 1.4 (ss_cold) to 10.1 mV (ff_cold) above the
+ramps deck in the CI run of commit 294de70, mostly because after the swap the
 transistors' ramps take about 8 ns to regain 90% of their slope (a scratch
-loop run at tt), longer than twice OTA1's delay. The model bench prints each
-of these terms as its share of the decision at the model's code, the deck's
-sum (decision_mv), the ramps' sum (decision_ramps_mv) and the threshold. The
-search ends with the logic's raise of the code (section 5). Each of 1000 draws
+loop run at tt), longer than twice OTA1's delay. The search ends with the
+logic's raise of the code (section 5). The model bench prints the code found
+before the raise (code_found), each of these terms as its share of the
+decision there, the deck's sum (decision_mv), the ramps' sum
+(decision_ramps_mv) and the threshold. Each of 1000 draws
 (seed 20261225) gives the replica copies, OTA1 and OTA3 a gm error and the
 comparator an offset, runs the six-trial search and the raise, and takes f0 at
 the code reached plus the half-LSB leg. The model also prints the exact root
@@ -455,14 +462,12 @@ in the CI run named in section 4 (model bench).
 
 .. include:: results_model.rst
 
-The model's search reaches the loop's code at every corner, and its f0 lies
-0.19 to 0.43% below the loop's. Over 1000 draws its three-sigma f0 spread is
-0.84 to 3.94%, and the share of draws within ±4% is 100% at tt and the ff
-corners, 99.5% at ss_cold and 80.9% at ss_hot, where the sum at the nominal
-code lies 1.7 mV below the comparator's threshold and one code lower gives
-9.58 MHz. At ff_hot the ramps deck's sum at code 19 is 0.16 mV against a
-threshold of 0.3 mV, so the model's code there, like the loop's, rests on a
-fraction of a millivolt (design review R57). Before the replica's sum and the
+The model's search and raise reach the loop's code at every corner, and its
+f0 lies between 0.30% below (ff_cold) and 0.11% above (ss_hot) the loop's.
+Over 1000 draws its three-sigma f0 spread is 0.81 to 3.90%, and every draw
+lies within ±4% at every corner. At ff_hot the ramps deck's sum at code 19 is
+0.16 mV against a threshold of 0.3 mV, so the model's code there, like the
+loop's, rests on a fraction of a millivolt (design review R57). Before the replica's sum and the
 comparator's threshold came from their decks, the model's ramps read 8.0 to
 8.2 mV above the loop's sums at tt, ss_hot and ff_hot, and its search ended
 one code low at ss_hot and ff_hot. The attempts on the model's agreement are
@@ -472,18 +477,19 @@ in the notes on the model's agreement and on its swap lag.
 =================
 
 cal_ctrl passes its self-checking search bench (every target code against the
-bench's own model of the search) and the reset test in Icarus, which fails on
-any unknown output. ``make flow`` takes it through the kit's stock
+bench's own model of the search and the raise) and the reset test in Icarus,
+which fails on any unknown output. ``make flow`` takes it through the kit's stock
 OpenROAD-flow-scripts on sky130hd at 50 MHz with the kit's slow
 (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty as its two corners and a 5%
 derate. The flow's own LVS step is not run, because its deck cannot read a
 resistor of the standard cells' CDL. The flow's violation count and its worst
 setup slack (slow corner) and hold slack (fast corner) are the rows
 flow_violations, flow_setup_slack and flow_hold_slack of the results table.
-The routed block holds 169 standard cells, 25 of them flip-flops (final
-metrics of the flow in the CI run of commit bca80bd, with the same logic). Hold at the fast corner is the
-thin side, 0.125 ns in the CI run named in section 4 against the 0.1 ns margin
-to which the flow repairs it.
+The routed block holds 264 standard cells, 25 of them flip-flops (final
+metrics of the flow in the CI run named in section 4), against 169 before the
+raise of the code. Hold at the fast corner is the thin side, 0.12 ns in the
+CI run named in section 4 against the 0.1 ns margin to which the flow repairs
+it.
 
 11 Layout
 =========

@@ -508,11 +508,12 @@ class Model:
             self.linear[code] = (self.reading(code), slope_plus, slope_minus)
         return self.linear[code]
 
-    def calibrate(self, offset=0.0, plus=0.0, minus=0.0):
+    def calibrate(self, offset=0.0, plus=0.0, minus=0.0, raised=True):
+        """Code in use after the search and the raise, or the code found without the raise."""
         def reads_high(code):
             nominal, slope_plus, slope_minus = self.decision_terms(code)
             return nominal + slope_plus * plus + slope_minus * minus > self.threshold + offset
-        return search.search(reads_high)
+        return (search.search if raised else search.found)(reads_high)
 
 
 def sigma(values, source):
@@ -625,9 +626,11 @@ def main():
     print(f"c2_devices_ff = {model.devices_v2(point):.6g}")
     print(f"pickup_v1 = {core.pickup1:.6g}")
     print(f"pickup_v2 = {core.pickup2:.6g}")
-    terms = model.replica_terms(code)
-    print(f"decision_mv = {model.reading(code) * 1e3:.6g}")
-    print(f"decision_ramps_mv = {replica.excess(model.replica_at(code)) * 1e3:.6g}")
+    found = model.calibrate(raised=False)
+    terms = model.replica_terms(found)
+    print(f"code_found = {found}")
+    print(f"decision_mv = {model.reading(found) * 1e3:.6g}")
+    print(f"decision_ramps_mv = {replica.excess(model.replica_at(found)) * 1e3:.6g}")
     print(f"comparator_threshold_mv = {model.threshold * 1e3:.6g}")
     print(f"c_rise_ff = {model.c_rise * 1e15:.6g}")
     print(f"c_rise_opposed_ff = {(model.c_rise - model.c_rise_once) * 1e15:.6g}")

@@ -10,7 +10,12 @@ RAISE_EVERY = 6
 
 
 def search(reads_high):
-    """Code that the calibration logic leaves after six trials and its raise.
+    """Code that the calibration logic leaves after six trials and its raise."""
+    return raised(found(reads_high))
+
+
+def found(reads_high):
+    """Code that the six trials find, before the raise.
 
     reads_high(code) is the comparator's decision at a trial code, with the
     half-LSB leg off. As in the logic, each trial keeps its bit unless the
@@ -23,7 +28,7 @@ def search(reads_high):
             code &= ~trial
         trial >>= 1
         code |= trial
-    return raised(code)
+    return code
 
 
 def raised(found):

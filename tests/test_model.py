@@ -155,6 +155,12 @@ def test_search_rails():
     assert search.search(lambda trial: False) == 63
 
 
+@pytest.mark.parametrize("target", [9.5, 26.7, 41.3, 62.9])
+def test_found_is_floor_and_search_raises_it(target):
+    assert search.found(lambda trial: trial > target) == math.floor(target)
+    assert search.search(lambda trial: trial > target) == search.raised(math.floor(target))
+
+
 def test_search_trials_see_no_raise():
     trials = []
     search.search(lambda trial: trials.append(trial) or trial > 41.3)

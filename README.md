@@ -23,31 +23,33 @@ The biquad and the replica are one drawn cell, core (layout/, doc/layout-core.pn
 
 ## 1 Results
 
-The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the calibration, the filter responses, noise, linearity, the model, the logic's flow and the layout. The following table sums up the figures of the CI run of commit 294de70 (`bash .ci/run` on a clean clone with an empty HOME, 26 December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/llanotune.toml with every planted fault caught, 47.6 minutes of wall time and 331 minutes of CPU time on 8 cores). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes under doc/notes.
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit, margin and source, the calibration, the filter responses, noise, linearity, the model, the logic's flow and the layout. The following table sums up the figures of the CI run of commit 986fcbd (`bash .ci/run` on a clean clone with an empty HOME, 26 December 2026, exit 0, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/llanotune.toml with every planted fault caught, 55.9 minutes of wall time and 406 minutes of CPU time on 8 cores). f0 and Q are the pole pair that lp, bp and hp share against the current into iin (datasheet, section 4). The core is drawn and extracted with capacitance only, its parallel fingers merged with their count kept (tools/reduce_extracted.py); the DAC, comparator, logic interface and kit cells are their schematics, and every schematic device states the finger count that the layout draws. Every row still missed is listed in signoff/pending, which CI prints, and the attempts are in the notes under doc/notes.
 
 | Figure | Limit | Value | Source and bench |
 |---|---|---|---|
-| f0 after calibration, tt | 9.6 to 10.4 MHz | 9.77 MHz (code 27) | extracted core, loop |
-| f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.71 (ss_hot) to 10.22 MHz (ff_cold) | extracted core, loop |
-| the same with vcm from 1 mohm in place of 100 ohm | 9.6 to 10.4 MHz | 9.72 (ss_hot) to 10.23 MHz (ff_cold), same codes | extracted core, loop |
-| f0 after calibration, 30 mismatch samples | 9.6 to 10.4 MHz | 9.53 to 10.27 MHz, 2 below 9.6 (missed) | extracted core, loop |
-| f0 at code 32 before calibration | reported | 8.45 (ss_cold) to 13.62 MHz (ff_cold) | extracted core, loop |
-| band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.946 (ss_cold) to 1.060 (ff_hot), the same with vcm from 1 mohm | extracted core, loop |
+| f0 after calibration, tt | 9.6 to 10.4 MHz | 9.85 MHz (code 28) | extracted core, loop |
+| f0 after calibration, five corners | 9.6 to 10.4 MHz | 9.85 (tt) to 10.12 MHz (ff_hot) | extracted core, loop |
+| f0 after calibration, slow transistors at -40 °C and 1.9 V, 85 °C and 1.9 V, 27 °C and 1.7 V | 9.6 to 10.4 MHz | 9.88, 9.85 and 9.93 MHz | extracted core, loop |
+| f0 after calibration, 27 crossings of 1.7 to 1.9 V and -40 to 85 °C with tt, ss and ff | 9.6 to 10.4 MHz | 9.79 to 10.19 MHz (`make loop-crossings` on commit 7aec497, outside CI) | extracted core, loop |
+| the same with vcm from 1 mohm in place of 100 ohm | 9.6 to 10.4 MHz | 9.85 (tt) to 10.12 MHz (ff_hot), same codes | extracted core, loop |
+| f0 after calibration, 30 mismatch samples | 9.6 to 10.4 MHz | 9.66 to 10.17 MHz | extracted core, loop |
+| f0 at code 32 before calibration | reported | 8.38 (ss_cold) to 13.42 MHz (ff_cold) | extracted core, loop |
+| band-pass Q at the setting of 1 | 0.9 to 1.1 | 0.940 (ss_cold) to 1.053 (ff_hot), the same with vcm from 1 mohm | extracted core, loop |
 | calibration time | at most 4 us | 3.29 us | extracted core, loop |
-| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.14 (ss_hot) to 0.58% (ff_cold) | extracted core, thd |
+| low-pass THD, 1 MHz, 5 uA peak | at most 1% | 0.17 (ss_hot) to 0.58% (ff_cold) | extracted core, thd |
 | dynamic range, 1 kHz to 20 MHz | at least 44 dB | 32.4 (ss_hot) to 36.4 dB (missed) | extracted core, noise |
-| supply power after calibration, tt | at most 1.6 mW | 0.77 mW | extracted core, power |
-| model's calibrated f0 against the loop | at most 2% | 0.19 (ss_hot) to 0.43% (ff_cold), the loop's code at every corner | model and extracted core, model |
-| model's calibrated f0 | 9.6 to 10.4 MHz | 9.69 (ss_cold) to 10.19 MHz (ff_hot) | model, model |
+| supply power after calibration, tt | at most 1.6 mW | 0.80 mW | extracted core, power |
+| model's calibrated f0 against the loop | at most 2% | 0.11 (ss_hot) to 0.30% (ff_cold), the loop's code at every corner | model and extracted core, model |
+| model's calibrated f0 | 9.6 to 10.4 MHz | 9.82 (tt) to 10.09 MHz (ff_hot) | model, model |
 | smallest local-loop phase margin | at least 60 deg | 68.6 deg (ff_hot) | schematic, stability |
 | gm(0)/gm(32), gm(63)/gm(32) | at most 0.65, at least 1.35 | 0.207 to 0.234, 1.3503 (ss_hot) to 1.454 | schematic, span |
 | comparator offset, 30 samples, sigma | at most 2 mV | 1.83 mV | schematic, comp |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL, logic (Icarus) |
-| flow violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 13.30 ns, 0.125 ns | stock OpenROAD flow, flow |
-| all-pass phase at f0 (stretch) | -190 to -170 deg | -184.4 to -197.2 deg (missed) | extracted core, loop |
-| core's f0 against the replica's reading | -0.4 to 0.4% | -3.40 (ss_hot) to +2.71% (ff_cold) (missed) | extracted core, replica |
+| flow violations, setup slack (slow), hold slack (fast) | 0, at least 0, at least 0 | 0, 7.01 ns, 0.12 ns | stock OpenROAD flow, flow |
+| all-pass phase at f0 (stretch) | -190 to -170 deg | -181.8 to -194.9 deg (missed) | extracted core, loop |
+| core's f0 against the replica's reading | -0.4 to 0.4% | -4.40 (ss_hot) to +1.66% (ff_cold) (missed) | extracted core, replica |
 | output resistance on v1 and v2, code 63 | at least 5 Mohm | 0.26 (ss_hot) to 1.55 Mohm (missed) | schematic, leg |
-| code of the replica's trial search | 1 to 62 | 19 (ff) to 42 (ss_hot), the loop's code at every corner | extracted core, search |
+| code of the replica's trial search | 1 to 62 | 19 (ff) to 42 (ss_hot), the code that the loop's search finds before the raise | extracted core, search |
 | band-pass Q of the core alone, code 32 | 0.9 to 1.1 | 0.963 to 1.065 | extracted core, core |
 | core DRC, LVS | zero errors, match | zero errors, match; 89,808 um2 | layout, signoff/core.toml |
 
@@ -68,7 +70,7 @@ The top level (cells/llanotune.spice) has the following ports. References, the c
 | ibias | input | 10 uA at 27 °C | master bias current, proportional to absolute temperature (PTAT) |
 | clk | input | 50 MHz | calibration clock |
 | rst_n | input | logic | active low; the search starts at its release |
-| q_sel1, q_sel0 | input | logic | Q of 1 at 10, raised at 11 (2.09 at tt); 00 and 01 do not give the Q of 0.5 and 0.71 for which OTA2's diode units were sized (datasheet, section 6) |
+| q_sel1, q_sel0 | input | logic | Q of 1 at 10, raised at 11 (2.08 at tt); 00 and 01 do not give the Q of 0.5 and 0.71 for which OTA2's diode units were sized (datasheet, section 6) |
 | cal_bypass, code_in5..0 | input | logic | hold code_in in place of the search result |
 | cal_done, code5..0 | output | logic | calibration finished, code in use |
 
@@ -102,7 +104,7 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 | layout/ | gdstk scripts that draw cell core from its netlist, and the picture script |
 | rtl/ | cal_ctrl (search sequencer and SAR register) and its co-simulation wrapper |
 | benches/ | plain ngspice decks, one per row group, and the logic bench |
-| meas/ | measurement code: fitted f0 and Q, replica tracking, Q spread, FFT THD, noise table |
+| meas/ | measurement code: pole-pair f0 and Q, replica tracking, Q spread, FFT THD, noise table |
 | model/ | the Python model of errors and noise: biquad equations, replica ramps, the search, its block decks' runner and the model bench |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for cal_ctrl, and the reading of its reports |
 | tools/ | gm/ID sweep, netlist generators, the reduction of the extracted core, the datasheet's curves and results table |
