@@ -188,8 +188,9 @@ def pole_pair_at(frequency, responses, order, near):
     """f0 and Q of the complex pole nearest `near`, the strongest real pole below it, and the misfit.
 
     A real pole counts when it lies in the band below the pair and its
-    fraction peaks at more than REAL_WEIGHT of the pair's in some response;
-    the lesser ones are pole-zero doublets of the copies and the references.
+    fraction peaks at more than REAL_WEIGHT of the pair's in some response.
+    Weaker real poles, such as near-cancelling pole-zero doublets, are passed
+    over.
     """
     reference = math.sqrt(frequency[0] * frequency[-1])
     poles, fitted, misfit = fit_poles(frequency, responses, order, reference)

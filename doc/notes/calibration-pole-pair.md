@@ -34,4 +34,4 @@ Loop bench on the circuit of commit 7aec497 (`signoff sim`, 26 December, extract
 | tt | 28 | 9.847 | 0.980 |
 | ff_cold | 19 | 10.110 | 1.008 |
 
-The ss, −40 °C, 1.9 V row ran with vcm through 1 mΩ. With the raise, the loop at all 27 crossings of typical, slow and fast transistors with 1.7, 1.8 and 1.9 V and −40, 27 and 85 °C gave 9.788 to 10.190 MHz and Q of 0.923 to 1.060 (`signoff run crossings/loop.toml`, document on the crossings). The six mismatch samples at each of the five corners gave 9.661 (ff_cold, sample 2) to 10.174 MHz (ss_cold, sample 1), all within the limits, where 2 of 30 had been below 9.6 MHz by the old fit (`signoff sim signoff/llanotune.toml loop --samples 6 --at rs_vcm=100` on the circuit of commit 7aec497). With the lead fault planted, the loop at tt reaches code 28 and a pole pair at 9.44 MHz, so main_typical still catches it. The figures of the corners are in the datasheet, sections 4 and 5.
+The ss, −40 °C, 1.9 V row ran with vcm through 1 mΩ. With the raise, the loop at all 27 crossings of typical, slow and fast transistors with 1.7, 1.8 and 1.9 V and −40, 27 and 85 °C gave 9.788 to 10.190 MHz and Q of 0.923 to 1.060 (`signoff run crossings/loop.toml`, document on the crossings). The six mismatch samples at each of the five corners gave 9.661 (ff_cold, sample 2) to 10.174 MHz (ss_cold, sample 1), all within the limits, where 2 of 30 had been below 9.6 MHz by the old fit (`signoff sim signoff/llanotune.toml loop --samples 6 --at rs_vcm=100` on the circuit of commit 7aec497). With the lead fault planted, the loop at tt reaches code 28 and a pole pair at 9.44 MHz, so main_typical still catches it. The CI run of commit 986fcbd gave the same codes and figures at the five corners, the three crossing rows and the 30 samples, and the model's search with the raise reached the loop's code at every corner, within 0.30% of its f0 (datasheet, sections 4, 5 and 9).
