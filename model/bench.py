@@ -589,7 +589,8 @@ def main():
     # calibration and filter
     model = Model(ota, lead, nodes, tables, gain, core_netlist, base, levels, switch, path,
                   ramps, threshold)
-    code = model.calibrate()
+    found = model.calibrate(raised=False)
+    code = search.raised(found)
     point = search.running_point(code)
     core = model.core(point)
     f0 = biquad.f0(core)
@@ -626,7 +627,6 @@ def main():
     print(f"c2_devices_ff = {model.devices_v2(point):.6g}")
     print(f"pickup_v1 = {core.pickup1:.6g}")
     print(f"pickup_v2 = {core.pickup2:.6g}")
-    found = model.calibrate(raised=False)
     terms = model.replica_terms(found)
     print(f"code_found = {found}")
     print(f"decision_mv = {model.reading(found) * 1e3:.6g}")

@@ -94,7 +94,7 @@ module cal_ctrl (
             if (trial == 6'd1) begin
                 busy_next = 1'b0;
                 done_next = 1'b1;
-                code_next = raised(cmp_high ? code & ~trial : code);
+                code_next = raised(code_next);
             end
         end
     end
